@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------------------
+#  Makefile    build rules of piazza-therm
+# ------------------------------------------------------------------------------
+
+BUILD_RTL := build/rtl
+COSIM_SO  := $(BUILD_RTL)/sequencer_cosim.so
+RTL       := rtl/sequencer.sv rtl/sequencer_cosim.sv
+
+# Host tuning flags stay out of the Verilator build, because gcc 12 miscompiles
+# the model under -march=native on some hosts.
+unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OPT OPT_FAST OPT_SLOW OPT_GLOBAL
+
+.PHONY: all cosim clean
+
+all: cosim
+
+# ------------------------------------------------------------------------------
+#  Sequencer for d_cosim
+# ------------------------------------------------------------------------------
+
+cosim: $(COSIM_SO)
+
+# vlnggen names its outputs after the first argument ending in .v and writes
+# a bare ".so" when there is none, so the wrapper is linked in under a .v name.
+# ngspice exits with 0 even when the build fails, hence the final test.
+$(COSIM_SO): $(RTL)
+	rm -rf $(BUILD_RTL)/sequencer_cosim_obj_dir $@
+	mkdir -p $(BUILD_RTL)
+	ln -sf ../../rtl/sequencer_cosim.sv $(BUILD_RTL)/sequencer_cosim.v
+	cd $(BUILD_RTL) && ngspice vlnggen sequencer_cosim.v ../../rtl/sequencer.sv < /dev/null
+	test -f $@
+
+clean:
+	rm -rf build

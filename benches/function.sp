@@ -1,0 +1,36 @@
+function of the whole sensor, sequencer in the loop, mid trim code
+* ------------------------------------------------------------------------------
+*  function.sp    whole sensor at the corner, eight-period reading
+* ------------------------------------------------------------------------------
+
+.include $ROOT/cells/piazza_therm.spice
+.include $ROOT/benches/sequencer.inc
+.include $ROOT/benches/stimulus.inc
+
+* ------------------------------------------------------------------------------
+*  Supplies and pins
+* ------------------------------------------------------------------------------
+vsup     vdd 0 {vdd}
+vcore    vdd_core 0 {vdd_core}
+xpins    rst_n trim0 trim1 trim2 trim3 trim4 trim5 vdd_core 0  pins code=32
+
+* ------------------------------------------------------------------------------
+*  Sensor and sequencer
+* ------------------------------------------------------------------------------
+xdut     vdd vdd_core 0 trim0 trim1 trim2 trim3 trim4 trim5 dcm_out
++        st_r0 st_r1 st_r2 st_r3 st_r4 st_r5 st_r6 st_r7 chop_r
++        st_f0 st_f1 st_f2 st_f3 st_f4 st_f5 st_f6 st_f7 chop_f  piazza_therm
+xseq     dcm_out rst_n st_r0 st_r1 st_r2 st_r3 st_r4 st_r5 st_r6 st_r7 chop_r
++        st_f0 st_f1 st_f2 st_f3 st_f4 st_f5 st_f6 st_f7 chop_f vdd_core 0  sequencer_io
+cload    dcm_out 0 200f   $ timer input and its routing
+
+* The ramp starts low in the window, so the first period charges.
+.ic v(xdut.ct)=1.0
+
+.control
+set num_threads=1
+save v(dcm_out) i(vsup) v(xdut.ct)
+op
+run_tran
+wrdata dcm.txt v(dcm_out) i(vsup)
+.endc

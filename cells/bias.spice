@@ -1,0 +1,69 @@
+* ------------------------------------------------------------------------------
+*  bias.spice    start-up, cascode, op-amp and Q3 bias
+* ------------------------------------------------------------------------------
+
+.subckt bias vgp vcp vcn ib1 ib2 vbe3 vdd vss
+
+* ------------------------------------------------------------------------------
+*  Q3 bias, twelve units of 2.3 uA
+* ------------------------------------------------------------------------------
+* Each unit is 2.3 times the P unit in width on the same VGP, so Q3 carries a
+* PTAT current and VBE3 sits near 0.684 V at 27 C.
+xq3m0   q3c0   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
+xq3c0   vbe3  vcp q3c0   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m1   q3c1   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
+xq3c1   vbe3  vcp q3c1   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m2   q3c2   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
+xq3c2   vbe3  vcp q3c2   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m3   q3c3   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
+xq3c3   vbe3  vcp q3c3   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m4   q3c4   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
+xq3c4   vbe3  vcp q3c4   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m5   q3c5   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
+xq3c5   vbe3  vcp q3c5   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m6   q3c6   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
+xq3c6   vbe3  vcp q3c6   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m7   q3c7   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
+xq3c7   vbe3  vcp q3c7   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m8   q3c8   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
+xq3c8   vbe3  vcp q3c8   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m9   q3c9   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
+xq3c9   vbe3  vcp q3c9   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m10  q3c10  vgp vdd vdd    sg13_hv_pmos w=23u l=5u
+xq3c10  vbe3  vcp q3c10  vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m11  q3c11  vgp vdd vdd    sg13_hv_pmos w=23u l=5u
+xq3c11  vbe3  vcp q3c11  vdd sg13_hv_pmos w=8u l=1u   $ cascode
+
+* ------------------------------------------------------------------------------
+*  Op-amp bias, 1 uA each
+* ------------------------------------------------------------------------------
+xo1m    o1c  vgp vdd vdd    sg13_hv_pmos w=10u l=5u   $ P unit copy
+xo1c    ib1  vcp o1c vdd    sg13_hv_pmos w=4u l=1u
+xo2m    o2c  vgp vdd vdd    sg13_hv_pmos w=10u l=5u
+xo2c    ib2  vcp o2c vdd    sg13_hv_pmos w=4u l=1u
+
+* ------------------------------------------------------------------------------
+*  Cascode bias
+* ------------------------------------------------------------------------------
+* These legs have no cascode of their own, so they conduct as soon as VGP
+* falls and the cascodes elsewhere then turn on.
+xcnm    vcn  vgp vdd vdd    sg13_hv_pmos w=10u l=5u   $ 1 uA
+xcnd    vcn  vcn vss vss    sg13_hv_nmos w=1u l=8u    $ VCN about 1.0 V, 0.37 V across the N unit
+xcpm    nb   vgp vdd vdd    sg13_hv_pmos w=10u l=5u   $ 1 uA
+xcpn    nb   nb  vss vss    sg13_hv_nmos w=10u l=5u
+xcps    vcp  nb  vss vss    sg13_hv_nmos w=10u l=5u   $ mirror, 1 uA
+xcpd    vcp  vcp vdd vdd    sg13_hv_pmos w=1u l=5u    $ VCP about vdd - 1.24 V
+
+* ------------------------------------------------------------------------------
+*  Start-up
+* ------------------------------------------------------------------------------
+* The PTAT loop also holds with no current at all. While the sensed copy of
+* I_P is absent, kick stays high and a long NMOS pulls VGP down by a few uA
+* until the loop has current; then kick falls and the pull-down lets go.
+xsum    sus  vgp vdd vdd    sg13_hv_pmos w=10u l=5u   $ senses I_P
+xsud    sus  sus vss vss    sg13_hv_nmos w=1u l=4u
+xsun    kick sus vss vss    sg13_hv_nmos w=2u l=1u    $ pulls kick low when running
+xsup    kick vss vdd vdd    sg13_hv_pmos w=0.3u l=100u $ weak pull-up, about 0.5 uA
+xsuk    vgp  kick vss vss   sg13_hv_nmos w=0.3u l=20u $ current-limited kick
+
+.ends bias

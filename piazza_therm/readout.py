@@ -1,0 +1,254 @@
+# ------------------------------------------------------------------------------
+#  readout.py    duty cycle, reading and current from dcm_out
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+PERIODS          = 8
+DUTY_AT_27C      = 0.375
+DUTY_PER_KELVIN  = 0.00125
+MIN_SWING_V      = 0.1
+
+
+class ReadoutError(ValueError):
+    pass
+
+
+@dataclass
+class Record:
+    time:    np.ndarray
+    voltage: np.ndarray
+    current: np.ndarray | None
+
+
+@dataclass
+class Readout:
+    t_high:    np.ndarray
+    t_low:     np.ndarray
+    duty:      np.ndarray
+    readings:  np.ndarray
+    d_avg:     float
+    reading_c: float
+    spread_c:  float
+    period_us: float
+    cycle_us:  float
+    idd_ua:    float | None
+    threshold: float
+
+
+def reading_from_duty(duty):
+    return 27.0 + (duty - DUTY_AT_27C) / DUTY_PER_KELVIN
+
+
+# ------------------------------------------------------------------------------
+#  Record parsing
+# ------------------------------------------------------------------------------
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def parse_record(text, current=False):
+    rows = []
+    width = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+
+        # ngspice writes a line of vector names here under 'set wr_vecnames'
+        if number == 1 and not any(_is_number(token) for token in tokens):
+            continue
+
+        if width is None:
+            width = len(tokens)
+            if width < 2 or width % 2:
+                raise ReadoutError(f"line {number}: {width} columns, expected "
+                                   "pairs of scale and vector columns")
+        elif len(tokens) != width:
+            raise ReadoutError(f"line {number}: {len(tokens)} columns, "
+                               f"expected {width}")
+        try:
+            values = [float(token) for token in tokens]
+        except ValueError:
+            raise ReadoutError(f"line {number}: not a number in '{line.strip()}'")
+        if not all(math.isfinite(value) for value in values):
+            raise ReadoutError(f"line {number}: NaN or infinite value")
+        rows.append(values)
+
+    if len(rows) < 2:
+        raise ReadoutError("record holds fewer than two samples")
+    table = np.array(rows)
+
+    if current and width < 4:
+        raise ReadoutError("no current column in the record")
+    for column in range(2, width, 2):
+        if not np.array_equal(table[:, column], table[:, 0]):
+            raise ReadoutError(f"scale column {column + 1} differs from the "
+                               "time column")
+
+    time = table[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        line = int(np.argmax(steps <= 0)) + 2
+        raise ReadoutError(f"time does not increase at sample {line}")
+
+    return Record(time=time, voltage=table[:, 1],
+                  current=table[:, 3] if current else None)
+
+
+def load_record(path, current=False):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ReadoutError(f"cannot read {path}: {error.strerror}")
+    return parse_record(text, current=current)
+
+
+# ------------------------------------------------------------------------------
+#  Edges
+# ------------------------------------------------------------------------------
+
+def logic_levels(voltage, min_swing=MIN_SWING_V):
+    bottom, top = float(voltage.min()), float(voltage.max())
+    if top - bottom < min_swing:
+        raise ReadoutError(f"record swings {top - bottom:.3g} V, below "
+                           f"{min_swing} V, so it lacks a low or a high level")
+
+    # Median of each half, so that overshoot and slow edges do not move a level
+    middle = 0.5 * (bottom + top)
+    low = float(np.median(voltage[voltage < middle]))
+    high = float(np.median(voltage[voltage >= middle]))
+    return low, high
+
+
+def find_edges(time, voltage, threshold):
+    above = voltage >= threshold
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+
+    def crossing(index):
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = voltage[index], voltage[index + 1]
+        return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+    return crossing(rising), crossing(falling)
+
+
+def mean_over(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, values)
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid))
+    return float(area / (stop - start))
+
+
+# ------------------------------------------------------------------------------
+#  Readout
+# ------------------------------------------------------------------------------
+
+def measure(record, skip=0.0, periods=PERIODS):
+    time, voltage = record.time, record.voltage
+    kept = time >= time[0] + skip
+    if np.count_nonzero(kept) < 2:
+        raise ReadoutError(f"nothing left after skipping {skip * 1e6:g} us")
+    time, voltage = time[kept], voltage[kept]
+
+    low, high = logic_levels(voltage)
+    threshold = 0.5 * (low + high)
+    rises, falls = find_edges(time, voltage, threshold)
+
+    whole = max(len(rises) - 1, 0)
+    if whole < periods:
+        raise ReadoutError(f"record holds {whole} whole periods, "
+                           f"{periods} are needed")
+
+    # Last whole periods, each rise paired with the fall that follows it
+    rises = rises[-(periods + 1):]
+    falls = falls[np.searchsorted(falls, rises[:-1])]
+    t_high = falls - rises[:-1]
+    t_low = rises[1:] - falls
+    duty = t_high / (t_high + t_low)
+    readings = reading_from_duty(duty)
+    d_avg = float(np.mean(duty))
+    cycle = float(rises[-1] - rises[0])
+
+    # ngspice counts a source's current from its positive node through the
+    # source, so a supply from vdd to ground reads negative. Report -i(vsupply).
+    idd_ua = None
+    if record.current is not None:
+        current = record.current[kept]
+        idd_ua = -mean_over(time, current, rises[0], rises[-1]) * 1e6
+
+    return Readout(t_high=t_high, t_low=t_low, duty=duty, readings=readings,
+                   d_avg=d_avg, reading_c=float(reading_from_duty(d_avg)),
+                   spread_c=float(readings.max() - readings.min()),
+                   period_us=cycle / periods * 1e6, cycle_us=cycle * 1e6,
+                   idd_ua=idd_ua, threshold=threshold)
+
+
+def read_file(path, current=False, skip_us=0.0, periods=PERIODS):
+    record = load_record(path, current=current)
+    return measure(record, skip=skip_us * 1e-6, periods=periods)
+
+
+def figures(readout, temp=None, per_period=False):
+    lines = [("reading_c", f"{readout.reading_c:.4f}")]
+    if temp is not None:
+        lines.append(("error_c", f"{readout.reading_c - temp:.4f}"))
+    lines += [("spread_c",  f"{readout.spread_c:.4f}"),
+              ("d_avg",     f"{readout.d_avg:.6f}"),
+              ("period_us", f"{readout.period_us:.4f}"),
+              ("cycle_us",  f"{readout.cycle_us:.4f}")]
+    if readout.idd_ua is not None:
+        lines.append(("idd_ua", f"{readout.idd_ua:.4f}"))
+    if per_period:
+        for index, value in enumerate(readout.readings, start=1):
+            lines.append((f"reading_c_{index}", f"{value:.4f}"))
+    return [f"{name} = {value}" for name, value in lines]
+
+
+# ------------------------------------------------------------------------------
+#  Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m piazza_therm.readout",
+        description="Reading of the sensor from an ngspice wrdata record "
+                    "of v(dcm_out), optionally with i(vsupply).")
+    parser.add_argument("file")
+    parser.add_argument("--temp", type=float, metavar="C",
+                        help="true temperature, prints error_c")
+    parser.add_argument("--current", action="store_true",
+                        help="mean supply current from the fourth column")
+    parser.add_argument("--skip-us", type=float, default=0.0, metavar="T",
+                        help="settling time ignored at the start")
+    parser.add_argument("--periods", action="store_true",
+                        help="also print the eight per-period readings")
+    args = parser.parse_args(argv)
+
+    try:
+        readout = read_file(args.file, current=args.current,
+                            skip_us=args.skip_us)
+    except ReadoutError as error:
+        print(f"readout: {args.file}: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(figures(readout, temp=args.temp,
+                            per_period=args.periods)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
