@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+#  sensor_runs.py    whole-sensor transients for the reading and supply benches
+# ------------------------------------------------------------------------------
+"""Runs the function testbench at other temperatures, supplies and trim codes.
+
+Each transient runs in an ngspice process of its own, because the d_cosim
+library keeps its output history between runs in one process.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from piazza_therm import readout  # noqa: E402
+
+TEMPLATE = ROOT / "benches" / "function.sp"
+MID_CODE = 32
+CODES = 64
+KELVIN_PER_CODE = 0.1875   # 0.1 % of R_BE at D = 0.375
+SUPPLIES = (3.0, 3.6)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+#  Deck and run
+# ------------------------------------------------------------------------------
+
+def deck(temp, vdd, code):
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
+    if vdd is not None:
+        header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd:g}", header)
+    body = TEMPLATE.read_text().replace("$ROOT", str(ROOT))
+    title, _, body = body.partition("\n")
+    body, count = re.subn(r"\bcode=\d+", f"code={code}", body)
+    if count != 1:
+        raise RunError(f"{TEMPLATE.name} sets the trim code {count} times, not once")
+    return f"{title}\n{header}.include {os.environ['SIGNOFF_NETLIST']}\n{body}\n.end\n"
+
+
+def simulate(name, temp, vdd=None, code=MID_CODE):
+    """One transient; returns its readout."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(temp, vdd, code))
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "Timestep too small" in line or "simulation(s) aborted" in line]
+    if done.returncode or errors:
+        raise RunError(f"{name}: ngspice failed ({errors[0] if errors else f'exit {done.returncode}'}); see {folder / 'run.log'}")
+    try:
+        return readout.read_file(folder / "dcm.txt", current=True)
+    except (OSError, readout.ReadoutError) as error:
+        raise RunError(f"{name}: {error}") from None
+
+
+def in_parallel(jobs):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(simulate, name, *arguments) for name, arguments in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+# ------------------------------------------------------------------------------
+#  Benches
+# ------------------------------------------------------------------------------
+
+def reading():
+    """Untrimmed at 27 C, the nearest trim code, then trimmed at -40, 27 and 125 C."""
+    untrimmed = simulate("untrimmed_27", 27.0)
+    error = untrimmed.reading_c - 27.0
+    code = min(CODES - 1, max(0, MID_CODE - round(error / KELVIN_PER_CODE)))
+    print(f"untrimmed_error_c = {error:.5f}   (27 C, code {MID_CODE})")
+    print(f"untrimmed_spread_c = {untrimmed.spread_c:.5f}")
+    print(f"trim_code = {code}")
+
+    temps = (-40.0, 27.0, 125.0)
+    results = in_parallel({f"trimmed_{temp:g}": (temp, None, code) for temp in temps})
+    for temp in temps:
+        result = results[f"trimmed_{temp:g}"]
+        label = f"(trimmed, {temp:g} C)"
+        print(f"error_c = {result.reading_c - temp:.5f}   {label}")
+        print(f"cycle_us = {result.cycle_us:.4f}   {label}")
+        print(f"spread_c = {result.spread_c:.5f}   {label}")
+
+
+def supply():
+    """Averaged reading at both ends of the supply range, 27 C."""
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    results = in_parallel({f"vdd_{vdd:g}": (temp, vdd) for vdd in SUPPLIES})
+    low, high = (results[f"vdd_{vdd:g}"] for vdd in SUPPLIES)
+    for vdd, result in zip(SUPPLIES, (low, high)):
+        print(f"reading_c = {result.reading_c:.5f}   ({vdd:g} V)")
+        print(f"spread_c = {result.spread_c:.5f}   ({vdd:g} V)")
+    change = abs(high.reading_c - low.reading_c) / (SUPPLIES[1] - SUPPLIES[0])
+    print(f"sensitivity_c_per_v = {change:.5f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("reading", "supply"))
+    bench = parser.parse_args().bench
+    try:
+        {"reading": reading, "supply": supply}[bench]()
+    except RunError as error:
+        print(f"sensor_runs: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
