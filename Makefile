@@ -10,7 +10,7 @@ RTL       := rtl/sequencer.sv rtl/sequencer_cosim.sv
 # the model under -march=native on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OPT OPT_FAST OPT_SLOW OPT_GLOBAL
 
-.PHONY: all cosim clean
+.PHONY: all cosim test pytest signoff clean
 
 all: cosim
 
@@ -29,6 +29,23 @@ $(COSIM_SO): $(RTL)
 	ln -sf ../../rtl/sequencer_cosim.sv $(BUILD_RTL)/sequencer_cosim.v
 	cd $(BUILD_RTL) && ngspice vlnggen sequencer_cosim.v ../../rtl/sequencer.sv < /dev/null
 	test -f $@
+
+# ------------------------------------------------------------------------------
+#  Tests and sign-off
+# ------------------------------------------------------------------------------
+# Every configuration in signoff/ is run whole; the open list is printed last.
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: cosim
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

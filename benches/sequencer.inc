@@ -30,8 +30,10 @@ a_logic [d_rst_n d_trig]
 *  Outputs
 * ------------------------------------------------------------------------------
 * Edges and source resistance are chosen near those of an X1 core cell. The
-* kit buffer then sets the real levels, so every line is low when vdd_core is
-* absent.
+* kit cell then sets the real levels, so every line is low when vdd_core is
+* absent. Line 0 of each copy comes inverted from the wrapper and passes an
+* inverter, so the operating point, where d_cosim still drives zeros, sees
+* state 0.
 .model seq_out dac_bridge out_low=0 out_high={vdd_core} t_rise=100p t_fall=100p
 
 a_st_r0  [d_st_r0 ] [a_st_r0 ] seq_out
@@ -72,7 +74,7 @@ r_st_f6  a_st_f6  b_st_f6  2k
 r_st_f7  a_st_f7  b_st_f7  2k
 r_chop_f a_chop_f b_chop_f 2k
 
-x_st_r0  st_r0  b_st_r0  vdd_core vss sg13g2_buf_1
+x_st_r0  st_r0  b_st_r0  vdd_core vss sg13g2_inv_1   $ line 0 arrives inverted
 x_st_r1  st_r1  b_st_r1  vdd_core vss sg13g2_buf_1
 x_st_r2  st_r2  b_st_r2  vdd_core vss sg13g2_buf_1
 x_st_r3  st_r3  b_st_r3  vdd_core vss sg13g2_buf_1
@@ -81,7 +83,7 @@ x_st_r5  st_r5  b_st_r5  vdd_core vss sg13g2_buf_1
 x_st_r6  st_r6  b_st_r6  vdd_core vss sg13g2_buf_1
 x_st_r7  st_r7  b_st_r7  vdd_core vss sg13g2_buf_1
 x_chop_r chop_r b_chop_r vdd_core vss sg13g2_buf_1
-x_st_f0  st_f0  b_st_f0  vdd_core vss sg13g2_buf_1
+x_st_f0  st_f0  b_st_f0  vdd_core vss sg13g2_inv_1   $ line 0 arrives inverted
 x_st_f1  st_f1  b_st_f1  vdd_core vss sg13g2_buf_1
 x_st_f2  st_f2  b_st_f2  vdd_core vss sg13g2_buf_1
 x_st_f3  st_f3  b_st_f3  vdd_core vss sg13g2_buf_1

@@ -96,11 +96,13 @@ def parse_record(text, current=False):
             raise ReadoutError(f"scale column {column + 1} differs from the "
                                "time column")
 
+    # Equal neighbours are allowed, because ngspice writes ten digits and its
+    # event breakpoints can fall closer together than that.
     time = table[:, 0]
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        line = int(np.argmax(steps <= 0)) + 2
-        raise ReadoutError(f"time does not increase at sample {line}")
+    if np.any(steps < 0):
+        line = int(np.argmax(steps < 0)) + 2
+        raise ReadoutError(f"time goes back at sample {line}")
 
     return Record(time=time, voltage=table[:, 1],
                   current=table[:, 3] if current else None)

@@ -132,7 +132,7 @@ def test_garble_base_accepted():
 
 
 @pytest.mark.parametrize("name, current, message", [
-    ("nonmonotonic.txt",   False, "time does not increase"),
+    ("nonmonotonic.txt",   False, "time goes back"),
     ("missing_column.txt", False, "columns"),
     ("truncated.txt",      False, "columns"),
     ("non_number.txt",     False, "not a number"),
@@ -179,3 +179,15 @@ def test_cli_failure_prints_no_figure(name):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "readout:" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+#  Repeated time stamps
+# ------------------------------------------------------------------------------
+
+def test_repeated_time_stamp_read():
+    # ngspice's ten-digit output can repeat a time stamp at an event breakpoint
+    lines = (CASES / "known_duty.txt").read_text().splitlines()
+    lines.insert(200, lines[199])
+    record = readout.parse_record("\n".join(lines))
+    assert readout.measure(record).d_avg == pytest.approx(read("known_duty.txt").d_avg, abs=1e-6)
