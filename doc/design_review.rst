@@ -1,0 +1,131 @@
+===========================
+piazza-therm design review
+===========================
+
+1 Result
+========
+
+The plan of the sensor was reviewed before any circuit was drawn, by working
+concrete cases through it: headroom, range, stability and start-up at the worst
+corner, the sequences of the logic and the CPU time of the longest run. The
+twelve findings that remained are listed below with the fix that went into the
+plan and the test or run of this project that covers each one. A finding is
+marked *covered* only where that test or run exists in the project now, and
+*later* where its bench or part is still listed in ``signoff/pending``.
+
+2 Findings
+==========
+
+The following table gives each finding with its failing case, its severity and
+its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - The accuracy budget reached 1.53 C at 125 C and left out that every
+       bias current, Q3's included, scales as 1/rppd. With that factor the
+       crossings of hbt bcs against res wcs and of hbt wcs against res bcs give
+       +1.74 C and -1.86 C at 125 C after an R_BE trim.
+     - blocks
+     - Budget recomputed at the three corners. The crossings are run outside
+       CI and listed, because an R_BE trim cannot correct a PTAT shift of VBE3.
+     - ``accuracy`` row, reading bench at every corner: covered. Crossing runs
+       of the reading bench: later.
+   * - R2
+     - The dump node took 8 to 11 uA with nothing holding it, and a fixed park
+       voltage against a window centre that moves with vdd gave 0.25 to
+       0.5 C/V from 25 to 50 fF of bus.
+     - blocks
+     - P and C units dump to vss, N units to vdd. The idle bus parks on a
+       self-biased replica node in the Schmitt trigger that follows the window
+       centre. Each bus carries two minimum transmission gates and eight
+       minimum role switches.
+     - ``supply_sensitivity`` row, supply bench at every corner: covered.
+   * - R3
+     - The chopper follows the DEM state, so OP1 offset times core mismatch is
+       not cancelled and grows with the offset: 0.112 C at 0 mV, 0.223 C at
+       2 mV of offset sigma.
+     - costs margin
+     - Input pair of 360 um2 per device with long folding and mirror devices,
+       for an offset sigma of 0.35 mV.
+     - ``untrimmed_spread`` row, mismatch bench over 30 samples: covered. Op-amp
+       bench under the same samples: run while designing, figure in the
+       datasheet.
+   * - R4
+     - The CTAT loop has gm_C*R_BE near 5 and the pole of R_BE. With the PTAT
+       loop's compensation its phase margin is about 29 degrees.
+     - blocks
+     - Compensation outside the op-amp cell, 3 pF on VGP and 10 pF on VGC, both
+       to vdd.
+     - ``stability_ctat`` and ``stability_ptat`` rows, loop bench in both
+       chopper states: later.
+   * - R5
+     - A one-hot register that loads 0x00 leaves no unit on a bus, so C_T,
+       trig and the sequencer stop for good.
+     - blocks
+     - 3-bit Gray counter with combinational decode, so every register value
+       drives exactly one line. Reset is asserted at once and released through
+       two flops on trig.
+     - Logic bench with every register state and the reset test: later.
+       Start-up bench with reset released after the settling window: covered
+       in part, because the release is not aimed at a trig edge yet.
+   * - R6
+     - The state stepped on the edge that connects the charge bus, so the C
+       group moved while it fed C_T, about 0.016 C per ns of shifter skew.
+     - costs margin
+     - Two decoded copies. ``st_r`` steps the core, P and N groups and OP1's
+       chopper on the rising edge of trig, ``st_f`` the C group and OP2's
+       chopper on the falling edge.
+     - ``accuracy`` row at every corner and the per-period spread of the
+       function bench: covered.
+   * - R7
+     - At 125 C the eight off collector switches leak line A into line B in
+       every state, which DEM cannot remove (0.13 C at 0.1 nA a switch).
+     - costs margin
+     - Collector switches of 0.3 um by 2 um and base switches of 0.3 um by
+       4 um.
+     - ``accuracy`` row at fast_hot and 125 C: covered.
+   * - R8
+     - The start-up figure used a 1 % band on I_PTAT while reset was released,
+       so the chopper moved I_PTAT by 2*Vos/dVBE every period.
+     - blocks
+     - ``settle_us`` is taken with rst_n held low, released at 250 us.
+       ``vce_max_v`` covers the whole run.
+     - ``startup`` and ``npn_vce`` rows, start-up bench at every corner:
+       covered.
+   * - R9
+     - The d_cosim bridges drive fixed levels whatever vdd_core does, so a late
+       vdd_core was never simulated.
+     - costs margin
+     - Each d_cosim output drives a kit stdcell on vdd_core in the testbench.
+       No core line is left fed by a source without a transistor on it.
+     - Start-up bench with vdd_core 20 us after vdd, ``npn_vce`` row: covered.
+   * - R10
+     - The CPU budget left out the start-up bench and the planted faults, and
+       the slowest corner's transient ran longer than 3 CPU minutes.
+     - costs margin
+     - Transients start from a converged operating point. The reading bench
+       runs four transients a corner. Faults rerun short benches only.
+     - CPU time of each whole-sensor transient and the CI duration, recorded
+       in the README: covered.
+   * - R11
+     - A fixed stop time of 320 us holds fewer than nine edges once the period
+       exceeds about 30 us.
+     - cosmetic
+     - Stop time of ten periods predicted from the corner's temperature and
+       supply.
+     - Readout test that refuses seven periods, ``cycle_time`` row at every
+       corner: covered.
+   * - R12
+     - The +-0.8 C stretch row was judged at every corner, where the IS residual
+       alone exceeds it.
+     - cosmetic
+     - Judged at typical over the model's mismatch samples.
+     - Model bench, ``model_accuracy`` row: later.
