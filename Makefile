@@ -10,7 +10,7 @@ RTL       := rtl/sequencer.sv rtl/sequencer_cosim.sv
 # the model under -march=native on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OPT OPT_FAST OPT_SLOW OPT_GLOBAL
 
-.PHONY: all cosim test pytest signoff clean
+.PHONY: all cosim typical test pytest signoff clean
 
 all: cosim
 
@@ -29,6 +29,15 @@ $(COSIM_SO): $(RTL)
 	ln -sf ../../rtl/sequencer_cosim.sv $(BUILD_RTL)/sequencer_cosim.v
 	cd $(BUILD_RTL) && ngspice vlnggen sequencer_cosim.v ../../rtl/sequencer.sv < /dev/null
 	test -f $@
+
+# ------------------------------------------------------------------------------
+#  Whole sensor at the typical corner
+# ------------------------------------------------------------------------------
+# Prints the eight per-period readings, their average and their spread.
+
+typical: cosim
+	rm -rf build/typical
+	signoff sim signoff/piazza_therm.toml function --corner typical --out build/typical
 
 # ------------------------------------------------------------------------------
 #  Tests and sign-off

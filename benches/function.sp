@@ -31,7 +31,7 @@ cload    dcm_out 0 200f   $ timer input and its routing
 set num_threads=1
 save v(dcm_out) i(vsup) v(xdut.ct)
 
-* Ten periods predicted from the corner: the first-cut currents VBE3/R_BE and
+* Eleven periods predicted from the corner: the first-cut currents VBE3/R_BE and
 * dVBE/R_PTAT at this temperature, and a window of vdd - 1.3 V, which is wider
 * than the trigger's own at every corner.
 let celsius = $temp
@@ -39,7 +39,7 @@ let dvbe = 51.6m*(celsius + 273.15)/300.15
 let vbe3 = 0.687 - 1.9m*(celsius - 27)
 let supply = @vsup[dc]
 let period = 10p*(supply - 1.3)*(409.9k/vbe3 + 51.2k/dvbe)
-let stop = 10*period
+let stop = 11*period
 echo "predicted_period_us = $&period"
 tran 50n $&stop
 wrdata dcm.txt v(dcm_out) i(vsup)

@@ -36,14 +36,21 @@ class RunError(RuntimeError):
 #  Deck and run
 # ------------------------------------------------------------------------------
 
+def inline(text):
+    """The testbench with the project's own includes written out and $ROOT filled in."""
+    def expand(match):
+        return inline(Path(match[1].replace("$ROOT", str(ROOT))).read_text())
+    return re.sub(r"(?m)^\.include\s+(\$ROOT/\S+)\s*$", expand, text).replace("$ROOT", str(ROOT))
+
+
 def deck(temp, vdd, code):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
     if vdd is not None:
         header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd:g}", header)
-    body = TEMPLATE.read_text().replace("$ROOT", str(ROOT))
+    body = inline(TEMPLATE.read_text())
     title, _, body = body.partition("\n")
-    body, count = re.subn(r"\bcode=\d+", f"code={code}", body)
+    body, count = re.subn(r"(?m)^(xpins\b.*\bcode=)\d+", rf"\g<1>{code}", body)
     if count != 1:
         raise RunError(f"{TEMPLATE.name} sets the trim code {count} times, not once")
     return f"{title}\n{header}.include {os.environ['SIGNOFF_NETLIST']}\n{body}\n.end\n"
@@ -58,7 +65,8 @@ def simulate(name, temp, vdd=None, code=MID_CODE):
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
     errors = [line for line in text.splitlines()
-              if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "Timestep too small" in line or "simulation(s) aborted" in line]
+              if re.match(r"\s*(Error|ERROR|Fatal)\b", line)
+              or re.search(r"Timestep too small|simulation\(s\) aborted|failed to load|[Cc]annot open", line)]
     if done.returncode or errors:
         raise RunError(f"{name}: ngspice failed ({errors[0] if errors else f'exit {done.returncode}'}); see {folder / 'run.log'}")
     try:

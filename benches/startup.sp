@@ -35,24 +35,60 @@ xseq     dcm_out rst_n st_r0 st_r1 st_r2 st_r3 st_r4 st_r5 st_r6 st_r7 chop_r
 +        st_f0 st_f1 st_f2 st_f3 st_f4 st_f5 st_f6 st_f7 chop_f vdd_core 0  sequencer_io
 cload    dcm_out 0 200f   $ timer input and its routing
 
+* ------------------------------------------------------------------------------
+*  Measures
+* ------------------------------------------------------------------------------
+* I_PTAT is read as the voltage across R_PTAT through a 0.2 us low-pass. Each
+* trigger edge kicks it by up to 3 % for about 1 ns, which would otherwise
+* void a 1 % band, and the filter lags a real change by well under 1 us.
+bptat    ptat_raw 0 v = v(xdut.node_bp) - v(xdut.line_b)
+rptat    ptat_raw ptat 100k
+cptat    ptat 0 2p
+
 .csparam supply = {vdd}
 
 .control
 set num_threads=1
-save v(vdd) v(vdd_core) v(rst_n) v(dcm_out) v(xdut.ct) v(xdut.vgp) v(xdut.xbias.kick)
-+ v(xdut.node_bp) v(xdut.line_b) v(xdut.line_a) v(xdut.vbe3)
+save v(vdd) v(ptat) v(dcm_out) v(xdut.vgp) v(xdut.xbias.kick) v(xdut.vbe3)
 + v(xdut.core_c0) v(xdut.core_c1) v(xdut.core_c2) v(xdut.core_c3)
 + v(xdut.core_c4) v(xdut.core_c5) v(xdut.core_c6) v(xdut.core_c7)
 
-* Ten periods after reset, predicted as in the function testbench.
+* Reset is released at 250 us and ten periods follow, predicted as in the
+* function testbench.
 let celsius = $temp
 let dvbe = 51.6m*(celsius + 273.15)/300.15
 let vbe3 = 0.687 - 1.9m*(celsius - 27)
 let period = 10p*(supply - 1.3)*(409.9k/vbe3 + 51.2k/dvbe)
 let stop = 250u + 10*period
-echo "predicted_period_us = $&period"
 tran 50n $&stop
-wrdata startup.txt v(vdd) v(xdut.vgp) v(xdut.node_bp)-v(xdut.line_b) v(xdut.xbias.kick)
+wrdata startup.txt v(vdd) v(ptat) v(xdut.vgp) v(xdut.xbias.kick) v(dcm_out)
+
+* Settling, reset held
+* Vector arithmetic stands in for meas, so the log holds the two figures alone.
+* Each search below is checked for an empty result before its figure is printed.
+let vdd_90 = 0.9*supply
+let ramp_90 = vecmin(time + 1*(v(vdd) lt vdd_90))
+let held = time le 249.5u
+let time_final = vecmax(time*held)
+let ptat_final = vecmax(v(ptat)*(time eq time_final))
+let outside = abs(v(ptat) - ptat_final) gt 0.01*ptat_final
+let ptat_last = vecmax(time*outside*held)
+if ramp_90 lt 1 and ptat_final gt 1m and ptat_last gt 0
+  let settle = (ptat_last - ramp_90)*1e6
+  echo "settle_us = $&settle"
+else
+  echo "no settling found"
+end
+
+* Collector-emitter voltages, emitters on vss
+let vce_max = vecmax(v(xdut.vbe3))
+foreach collector xdut.core_c0 xdut.core_c1 xdut.core_c2 xdut.core_c3 xdut.core_c4 xdut.core_c5 xdut.core_c6 xdut.core_c7
+  let vce_collector = vecmax(v($collector))
+  if vce_collector gt vce_max
+    let vce_max = vce_collector
+  end
+end
+echo "vce_max_v = $&vce_max"
 .endc
 
 .end

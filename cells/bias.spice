@@ -59,11 +59,26 @@ xcpd    vcp  vcp vdd vdd    sg13_hv_pmos w=1u l=5u    $ VCP about vdd - 1.24 V
 * ------------------------------------------------------------------------------
 * The PTAT loop also holds with no current at all. While the sensed copy of
 * I_P is absent, kick stays high and a long NMOS pulls VGP down by a few uA
-* until the loop has current; then kick falls and the pull-down lets go.
+* until the loop has current; then kick falls and the pull-down lets go. The
+* long devices are stacks of 10 um segments, the longest the models cover.
 xsum    sus  vgp vdd vdd    sg13_hv_pmos w=10u l=5u   $ senses I_P
 xsud    sus  sus vss vss    sg13_hv_nmos w=1u l=4u
 xsun    kick sus vss vss    sg13_hv_nmos w=2u l=1u    $ pulls kick low when running
-xsup    kick vss vdd vdd    sg13_hv_pmos w=0.3u l=100u $ weak pull-up, about 0.5 uA
-xsuk    vgp  kick vss vss   sg13_hv_nmos w=0.3u l=20u $ current-limited kick
+
+* weak pull-up, 100 um in all, about 0.5 uA
+xsup0   sup1 vss vdd  vdd   sg13_hv_pmos w=0.3u l=10u
+xsup1   sup2 vss sup1 vdd   sg13_hv_pmos w=0.3u l=10u
+xsup2   sup3 vss sup2 vdd   sg13_hv_pmos w=0.3u l=10u
+xsup3   sup4 vss sup3 vdd   sg13_hv_pmos w=0.3u l=10u
+xsup4   sup5 vss sup4 vdd   sg13_hv_pmos w=0.3u l=10u
+xsup5   sup6 vss sup5 vdd   sg13_hv_pmos w=0.3u l=10u
+xsup6   sup7 vss sup6 vdd   sg13_hv_pmos w=0.3u l=10u
+xsup7   sup8 vss sup7 vdd   sg13_hv_pmos w=0.3u l=10u
+xsup8   sup9 vss sup8 vdd   sg13_hv_pmos w=0.3u l=10u
+xsup9   kick vss sup9 vdd   sg13_hv_pmos w=0.3u l=10u
+
+* current-limited kick, 20 um in all
+xsuk0   vgp  kick suk1 vss  sg13_hv_nmos w=0.3u l=10u
+xsuk1   suk1 kick vss  vss  sg13_hv_nmos w=0.3u l=10u
 
 .ends bias
