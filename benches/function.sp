@@ -38,7 +38,7 @@ let celsius = $temp
 let dvbe = 51.6m*(celsius + 273.15)/300.15
 let vbe3 = 0.687 - 1.9m*(celsius - 27)
 let supply = @vsup[dc]
-let period = 10p*(supply - 1.3)*(409.9k/vbe3 + 51.2k/dvbe)
+let period = 10p*(supply - 1.3)*(409.9k/vbe3 + 51.3k/dvbe)
 let stop = 11*period
 echo "predicted_period_us = $&period"
 tran 50n $&stop

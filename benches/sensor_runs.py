@@ -24,7 +24,9 @@ from piazza_therm import readout  # noqa: E402
 TEMPLATE = ROOT / "benches" / "function.sp"
 MID_CODE = 32
 CODES = 64
-KELVIN_PER_CODE = 0.1875   # 0.1 % of R_BE at D = 0.375
+SEGMENT_OHM = 409.6          # bit 0 of the R_BE trim string
+SWITCH_OHM = 35.0            # one trim switch at 27 C
+KELVIN_PER_OHM = 0.1875 / SEGMENT_OHM   # 0.1 % of R_BE at D = 0.375
 SUPPLIES = (3.0, 3.6)
 
 
@@ -85,11 +87,22 @@ def in_parallel(jobs):
 #  Benches
 # ------------------------------------------------------------------------------
 
+def trim_ohm(code):
+    """Series resistance of the trim string: segments whose bit is 1, switches where it is 0."""
+    bits = [(code >> bit) & 1 for bit in range(6)]
+    return sum(SEGMENT_OHM * 2**bit if on else SWITCH_OHM for bit, on in enumerate(bits))
+
+
+def nearest_code(error):
+    """The code whose predicted reading at 27 C is nearest the target."""
+    return min(range(CODES), key=lambda code: abs(error + KELVIN_PER_OHM * (trim_ohm(code) - trim_ohm(MID_CODE))))
+
+
 def reading():
     """Untrimmed at 27 C, the nearest trim code, then trimmed at -40, 27 and 125 C."""
     untrimmed = simulate("untrimmed_27", 27.0)
     error = untrimmed.reading_c - 27.0
-    code = min(CODES - 1, max(0, MID_CODE - round(error / KELVIN_PER_CODE)))
+    code = nearest_code(error)
     print(f"untrimmed_error_c = {error:.5f}   (27 C, code {MID_CODE})")
     print(f"untrimmed_spread_c = {untrimmed.spread_c:.5f}")
     print(f"trim_code = {code}")

@@ -9,12 +9,16 @@
 * the sheet corner cancels. The width keeps the ratio sigma near 0.04 %.
 
 * ------------------------------------------------------------------------------
-*  R_PTAT, four units (51.2 kOhm)
+*  R_PTAT, four units and a head segment (51.3 kOhm)
 * ------------------------------------------------------------------------------
 xrp0    node_bp  rp1      vss  rppd w=3u l=148u
 xrp1    rp1      rp2      vss  rppd w=3u l=148u
 xrp2    rp2      rp3      vss  rppd w=3u l=148u
-xrp3    rp3      line_b   vss  rppd w=3u l=148u
+xrp3    rp3      rp4      vss  rppd w=3u l=148u
+
+* A short head segment raises R_PTAT by 0.27 % (138 Ohm), which centres the
+* untrimmed reading at 27 C, typical, on mid code 32.
+xrp4    rp4      line_b   vss  rppd w=3u l=1.33u
 
 * ------------------------------------------------------------------------------
 *  R_BE, 31 fixed units plus the trim string
