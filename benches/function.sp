@@ -24,8 +24,9 @@ xseq     dcm_out rst_n st_r0 st_r1 st_r2 st_r3 st_r4 st_r5 st_r6 st_r7 chop_r
 +        st_f0 st_f1 st_f2 st_f3 st_f4 st_f5 st_f6 st_f7 chop_f vdd_core 0  sequencer_io
 cload    dcm_out 0 200f   $ timer input and its routing
 
-* The ramp starts low in the window, so the first period charges.
-.ic v(xdut.ct)=1.0
+* The ramp starts below the window, where the set input of the trigger latch is
+* active, so the latch has one operating point and the first period charges.
+.ic v(xdut.ct)=0.5
 
 .control
 set num_threads=1

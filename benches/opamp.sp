@@ -87,12 +87,13 @@ ibc0   vdd   ibc0  1.0u
 ibc1   vdd   ibc1  1.0u
 
 * Output targets from a diode-connected replica of one unit source of each
-* group, so the DC output follows the gate voltage the loop would set.
+* group (10 um by 5 um, as in the source array), so the DC output follows the
+* gate voltage the loop would set.
 irepp  repp  vss  1.0u
-xrepp  repp  repp vdd vdd sg13_hv_pmos w=5u l=10u ng=1
+xrepp  repp  repp vdd vdd sg13_hv_pmos w=10u l=5u ng=1
 vshp   tgtp  repp 0
 irepc  repc  vss  1.67u
-xrepc  repc  repc vdd vdd sg13_hv_pmos w=8u l=10u ng=1
+xrepc  repc  repc vdd vdd sg13_hv_pmos w=10u l=5u ng=1
 vshc   tgtc  repc 0
 
 * ------------------------------------------------------------------------------

@@ -66,6 +66,7 @@ wrdata startup.txt v(vdd) v(ptat) v(xdut.vgp) v(xdut.xbias.kick) v(dcm_out)
 * Settling, reset held
 * Vector arithmetic stands in for meas, so the log holds the two figures alone.
 * Each search below is checked for an empty result before its figure is printed.
+* A loop that is already inside the band when the ramp reaches 90 % reads zero.
 let vdd_90 = 0.9*supply
 let ramp_90 = vecmin(time + 1*(v(vdd) lt vdd_90))
 let held = time le 249.5u
@@ -75,6 +76,9 @@ let outside = abs(v(ptat) - ptat_final) gt 0.01*ptat_final
 let ptat_last = vecmax(time*outside*held)
 if ramp_90 lt 1 and ptat_final gt 1m and ptat_last gt 0
   let settle = (ptat_last - ramp_90)*1e6
+  if settle lt 0
+    let settle = 0
+  end
   echo "settle_us = $&settle"
 else
   echo "no settling found"
