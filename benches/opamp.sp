@@ -80,11 +80,11 @@ rcb0   high  cb0   2k
 rc1    high  c1    2k
 rcb1   vss   cb1   2k
 
-* bias mirror outputs, 1.0 uA each
+* bias mirror outputs, 1.0 uA for OP1 and 0.25 uA for OP2
 ibp0   vdd   ibp0  1.0u
 ibp1   vdd   ibp1  1.0u
-ibc0   vdd   ibc0  1.0u
-ibc1   vdd   ibc1  1.0u
+ibc0   vdd   ibc0  0.25u
+ibc1   vdd   ibc1  0.25u
 
 * Output targets from a diode-connected replica of one unit source of each
 * group (10 um by 5 um, as in the source array), so the DC output follows the
@@ -105,11 +105,12 @@ xsp1   ap1 bp1 vdd vss ptat_sense
 xsc0   rp0 qc0 vdd vss ctat_sense
 xsc1   rp1 qc1 vdd vss ctat_sense
 
-* gate load of the unit sources is 0.5 pF on VGP and 0.3 pF on VGC
-xp0    bp0 ap0 outp0 tgtp c0 cb0 ibp0 vdd vss fixture cload=3.5p
-xp1    bp1 ap1 outp1 tgtp c1 cb1 ibp1 vdd vss fixture cload=3.5p
-xc0    rp0 qc0 outc0 tgtc c0 cb0 ibc0 vdd vss fixture cload=10.3p
-xc1    rp1 qc1 outc1 tgtc c1 cb1 ibc1 vdd vss fixture cload=10.3p
+* compensation (10 pF and 20 pF) plus the gate load of the unit sources, 0.5 pF
+* on VGP and 0.3 pF on VGC
+xp0    bp0 ap0 outp0 tgtp c0 cb0 ibp0 vdd vss fixture cload=10.5p
+xp1    bp1 ap1 outp1 tgtp c1 cb1 ibp1 vdd vss fixture cload=10.5p
+xc0    rp0 qc0 outc0 tgtc c0 cb0 ibc0 vdd vss fixture cload=20.3p
+xc1    rp1 qc1 outc1 tgtc c1 cb1 ibc1 vdd vss fixture cload=20.3p
 
 * ------------------------------------------------------------------------------
 *  Analyses

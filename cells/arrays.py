@@ -126,11 +126,14 @@ def source_array():
 
     text += title("C group, I_C on VGC, steps on st_f")
     text += ["* Position 0 feeds R_BE, 1 feeds the charge bus, 2 to 7 dump to vss. PMOS",
-             "* role switches, because the charge bus reaches the top of the window."]
+             "* role switches, because the charge bus reaches the top of the window. The",
+             "* 31 kOhm in each source cuts gm_C*R_BE, the resistive gain of the CTAT loop,",
+             "* from about 14 to 5, and the unit's gm mismatch with it."]
     for k in range(UNITS):
         r, c = line(k, 0), line(k, 1)
         text += [f"* unit {k}",
-                 f"xcm{k}   cc{k} vgc vdd vdd       sg13_hv_pmos w=10u l=5u  $ 50 um2, Vsd,sat 0.19 V",
+                 f"xcs{k}   vdd cs{k} vss           rppd w=1u l=120u         $ 31 kOhm degeneration",
+                 f"xcm{k}   cc{k} vgc cs{k} vdd     sg13_hv_pmos w=10u l=5u  $ 50 um2, Vsd,sat 0.19 V",
                  f"xcc{k}   c{k} vcp cc{k} vdd      sg13_hv_pmos w=4u l=1u   $ cascode",
                  f"xcr{k}   rbe_top st_f_b{r} c{k} vdd sg13_hv_pmos w=1u l=0.5u",
                  f"xcg{k}   chg st_f_b{c} c{k} vdd   sg13_hv_pmos w=1u l=0.5u",

@@ -57,9 +57,10 @@ xop1    node_bp line_a vgp chr chr_b ib1 vdd vss  opamp   $ PTAT loop
 xop2    rbe_top vbe3 vgc chf chf_b ib2 vdd vss  opamp     $ CTAT loop
 * Compensation sits on the gate lines to vdd, so supply steps move the gates
 * with the sources. The CTAT loop has about ten times the resistive gain of the
-* PTAT loop and the pole of R_BE, so it takes the larger capacitor.
-xcc1    vdd vgp  cap_cmim w=44.7u l=44.7u   $ 3 pF
-xcc2    vdd vgc  cap_cmim w=81.6u l=81.6u   $ 10 pF
+* PTAT loop and the distributed pole of R_BE near 200 kHz, so it takes the
+* larger capacitor, a degenerated C group and a quarter of OP1's bias.
+xcc1    vdd vgp  cap_cmim w=81.6u l=81.6u   $ 10 pF
+xcc2    vdd vgc  cap_cmim w=115u l=115u     $ 20 pF
 
 * ------------------------------------------------------------------------------
 *  Unit sources and timing capacitor
