@@ -35,11 +35,11 @@ xq3m11  q3c11  vgp vdd vdd    sg13_hv_pmos w=23u l=5u
 xq3c11  vbe3  vcp q3c11  vdd sg13_hv_pmos w=8u l=1u   $ cascode
 
 * ------------------------------------------------------------------------------
-*  Op-amp bias, 1 uA each
+*  Op-amp bias, 1 uA for OP1 and 0.25 uA for OP2
 * ------------------------------------------------------------------------------
 xo1m    o1c  vgp vdd vdd    sg13_hv_pmos w=10u l=5u   $ P unit copy
 xo1c    ib1  vcp o1c vdd    sg13_hv_pmos w=4u l=1u
-xo2m    o2c  vgp vdd vdd    sg13_hv_pmos w=10u l=5u
+xo2m    o2c  vgp vdd vdd    sg13_hv_pmos w=2.5u l=5u  $ 0.25 uA: OP2 runs slower, below the R_BE pole
 xo2c    ib2  vcp o2c vdd    sg13_hv_pmos w=4u l=1u
 
 * ------------------------------------------------------------------------------
