@@ -63,7 +63,7 @@ xcpd    vcp  vcp vdd vdd    sg13_hv_pmos w=1u l=5u    $ VCP about vdd - 1.24 V
 * long devices are stacks of 10 um segments, the longest the models cover.
 xsum    sus  vgp vdd vdd    sg13_hv_pmos w=10u l=5u   $ senses I_P
 xsud    sus  sus vss vss    sg13_hv_nmos w=1u l=4u
-xsun    kick sus vss vss    sg13_hv_nmos w=1u l=2u    $ pulls kick low when running
+xsun    kick sus vss vss    sg13_hv_nmos w=1u l=2u    $ twice xsud, releases kick near 0.15 uA
 
 * weak pull-up, 100 um in all, about 0.3 uA
 xsup0   sup1 vss vdd  vdd   sg13_hv_pmos w=0.3u l=10u
