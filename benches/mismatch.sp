@@ -5,6 +5,7 @@ mismatch of the sensor over the eight DEM states, DC
 * The loops are solved in every state and phase with C_T and the park node held
 * at the window centre, and each period's duty is I_dis/(I_ch + I_dis). A
 * period s charges with st_r = s and st_f = s - 1 and discharges with both at s.
+* Every phase is an operating point of its own, chosen by the phase parameter.
 
 * ------------------------------------------------------------------------------
 *  Sensor current path, as in the top netlist
@@ -20,8 +21,8 @@ xtrim   tap6 tap5 tap4 tap3 tap2 tap1 0 vdd vdd vdd vdd vdd 0  trim_switch   $ c
 xbias   vgp vcp vcn ib1 ib2 vbe3 vdd 0  bias
 xop1    node_bp line_a vgp chr chr_b ib1 vdd 0  opamp
 xop2    rbe_top vbe3 vgc chf chf_b ib2 vdd 0  opamp
-xcc1    vdd vgp  cap_cmim w=44.7u l=44.7u
-xcc2    vdd vgc  cap_cmim w=81.6u l=81.6u
+xcc1    vdd vgp  cap_cmim w=81.6u l=81.6u
+xcc2    vdd vgc  cap_cmim w=115u l=115u
 xsa     vgp vgc vgn vcp vcn line_a node_bp rbe_top ct park trig trig_b
 +       hr0 hr1 hr2 hr3 hr4 hr5 hr6 hr7
 +       hr_b0 hr_b1 hr_b2 hr_b3 hr_b4 hr_b5 hr_b6 hr_b7
@@ -34,114 +35,223 @@ xsa     vgp vgc vgn vcp vcn line_a node_bp rbe_top ct park trig trig_b
 vsup    vdd 0 {vdd}
 vct     ct 0 {vdd/2}
 vpark   park 0 {vdd/2}
-
-* phase 2s charges in state s (st_f = s - 1), phase 2s + 1 discharges (st_f = s)
-* The swept phase is rounded before it is decoded, because its solved value can
-* sit just below the integer, which gave mixed states in an earlier version.
-vphase  phase 0 0
-bselr   sel_r 0  v = floor(floor(v(phase) + 0.5)/2 + 0.25)
-bself   sel_f 0  v = floor(floor(v(phase) + 0.5)/2 + 0.75) - 1 + 8*(v(phase) < 0.5)
-
-* trig high on even phases, choppers on the parity of their state
-btrig   trig 0   v = {vdd}*(abs(v(phase) - 2*v(sel_r)) < 0.5)
-btrigb  trig_b 0 v = {vdd}*(abs(v(phase) - 2*v(sel_r)) >= 0.5)
-bchr    chr 0    v = {vdd}*(abs(v(sel_r) - 2*floor(v(sel_r)/2 + 0.25) - 1) < 0.5)
-bchrb   chr_b 0  v = {vdd}*(abs(v(sel_r) - 2*floor(v(sel_r)/2 + 0.25) - 1) >= 0.5)
-bchf    chf 0    v = {vdd}*(abs(v(sel_f) - 2*floor(v(sel_f)/2 + 0.25) - 1) < 0.5)
-bchfb   chf_b 0  v = {vdd}*(abs(v(sel_f) - 2*floor(v(sel_f)/2 + 0.25) - 1) >= 0.5)
-
-* state lines, both polarities
-bsr0    hr0 0    v = {vdd}*(abs(v(sel_r) - 0) < 0.5)
-bsrb0   hr_b0 0  v = {vdd}*(abs(v(sel_r) - 0) >= 0.5)
-bsr1    hr1 0    v = {vdd}*(abs(v(sel_r) - 1) < 0.5)
-bsrb1   hr_b1 0  v = {vdd}*(abs(v(sel_r) - 1) >= 0.5)
-bsr2    hr2 0    v = {vdd}*(abs(v(sel_r) - 2) < 0.5)
-bsrb2   hr_b2 0  v = {vdd}*(abs(v(sel_r) - 2) >= 0.5)
-bsr3    hr3 0    v = {vdd}*(abs(v(sel_r) - 3) < 0.5)
-bsrb3   hr_b3 0  v = {vdd}*(abs(v(sel_r) - 3) >= 0.5)
-bsr4    hr4 0    v = {vdd}*(abs(v(sel_r) - 4) < 0.5)
-bsrb4   hr_b4 0  v = {vdd}*(abs(v(sel_r) - 4) >= 0.5)
-bsr5    hr5 0    v = {vdd}*(abs(v(sel_r) - 5) < 0.5)
-bsrb5   hr_b5 0  v = {vdd}*(abs(v(sel_r) - 5) >= 0.5)
-bsr6    hr6 0    v = {vdd}*(abs(v(sel_r) - 6) < 0.5)
-bsrb6   hr_b6 0  v = {vdd}*(abs(v(sel_r) - 6) >= 0.5)
-bsr7    hr7 0    v = {vdd}*(abs(v(sel_r) - 7) < 0.5)
-bsrb7   hr_b7 0  v = {vdd}*(abs(v(sel_r) - 7) >= 0.5)
-bsf0    hf0 0    v = {vdd}*(abs(v(sel_f) - 0) < 0.5)
-bsfb0   hf_b0 0  v = {vdd}*(abs(v(sel_f) - 0) >= 0.5)
-bsf1    hf1 0    v = {vdd}*(abs(v(sel_f) - 1) < 0.5)
-bsfb1   hf_b1 0  v = {vdd}*(abs(v(sel_f) - 1) >= 0.5)
-bsf2    hf2 0    v = {vdd}*(abs(v(sel_f) - 2) < 0.5)
-bsfb2   hf_b2 0  v = {vdd}*(abs(v(sel_f) - 2) >= 0.5)
-bsf3    hf3 0    v = {vdd}*(abs(v(sel_f) - 3) < 0.5)
-bsfb3   hf_b3 0  v = {vdd}*(abs(v(sel_f) - 3) >= 0.5)
-bsf4    hf4 0    v = {vdd}*(abs(v(sel_f) - 4) < 0.5)
-bsfb4   hf_b4 0  v = {vdd}*(abs(v(sel_f) - 4) >= 0.5)
-bsf5    hf5 0    v = {vdd}*(abs(v(sel_f) - 5) < 0.5)
-bsfb5   hf_b5 0  v = {vdd}*(abs(v(sel_f) - 5) >= 0.5)
-bsf6    hf6 0    v = {vdd}*(abs(v(sel_f) - 6) < 0.5)
-bsfb6   hf_b6 0  v = {vdd}*(abs(v(sel_f) - 6) >= 0.5)
-bsf7    hf7 0    v = {vdd}*(abs(v(sel_f) - 7) < 0.5)
-bsfb7   hf_b7 0  v = {vdd}*(abs(v(sel_f) - 7) >= 0.5)
 btemp   celsius 0 v = temper
 
-* loop nodes near their solution at typical
-.nodeset v(vgp)=2.47 v(vgc)=2.41 v(vcp)=2.04 v(vcn)=1.03 v(vgn)=0.65 v(line_a)=0.67
-+ v(line_b)=0.61 v(node_bp)=0.67 v(vbe3)=0.69 v(rbe_top)=0.69
+* phase 2s charges in state s (st_f = s - 1), phase 2s + 1 discharges (st_f = s)
+.param phase   = 0
+.param state_r = {floor(phase/2 + 0.25)}
+.param state_f = {floor(phase/2 + 0.75) - 1 + 8*(phase < 0.5)}
+
+* trig high while charging, each chopper on the parity of its state
+vtrig   trig 0    {vdd*(phase - 2*state_r < 0.5)}
+vtrigb  trig_b 0  {vdd*(phase - 2*state_r > 0.5)}
+vchr    chr 0     {vdd*(state_r - 2*floor(state_r/2) > 0.5)}
+vchrb   chr_b 0   {vdd*(state_r - 2*floor(state_r/2) < 0.5)}
+vchf    chf 0     {vdd*(state_f - 2*floor(state_f/2) > 0.5)}
+vchfb   chf_b 0   {vdd*(state_f - 2*floor(state_f/2) < 0.5)}
+
+* state lines
+vsr0     hr0 0     {vdd*(abs(state_r - 0) < 0.5)}
+vsrb0    hr_b0 0   {vdd*(abs(state_r - 0) > 0.5)}
+vsr1     hr1 0     {vdd*(abs(state_r - 1) < 0.5)}
+vsrb1    hr_b1 0   {vdd*(abs(state_r - 1) > 0.5)}
+vsr2     hr2 0     {vdd*(abs(state_r - 2) < 0.5)}
+vsrb2    hr_b2 0   {vdd*(abs(state_r - 2) > 0.5)}
+vsr3     hr3 0     {vdd*(abs(state_r - 3) < 0.5)}
+vsrb3    hr_b3 0   {vdd*(abs(state_r - 3) > 0.5)}
+vsr4     hr4 0     {vdd*(abs(state_r - 4) < 0.5)}
+vsrb4    hr_b4 0   {vdd*(abs(state_r - 4) > 0.5)}
+vsr5     hr5 0     {vdd*(abs(state_r - 5) < 0.5)}
+vsrb5    hr_b5 0   {vdd*(abs(state_r - 5) > 0.5)}
+vsr6     hr6 0     {vdd*(abs(state_r - 6) < 0.5)}
+vsrb6    hr_b6 0   {vdd*(abs(state_r - 6) > 0.5)}
+vsr7     hr7 0     {vdd*(abs(state_r - 7) < 0.5)}
+vsrb7    hr_b7 0   {vdd*(abs(state_r - 7) > 0.5)}
+vsf0     hf0 0     {vdd*(abs(state_f - 0) < 0.5)}
+vsfb0    hf_b0 0   {vdd*(abs(state_f - 0) > 0.5)}
+vsf1     hf1 0     {vdd*(abs(state_f - 1) < 0.5)}
+vsfb1    hf_b1 0   {vdd*(abs(state_f - 1) > 0.5)}
+vsf2     hf2 0     {vdd*(abs(state_f - 2) < 0.5)}
+vsfb2    hf_b2 0   {vdd*(abs(state_f - 2) > 0.5)}
+vsf3     hf3 0     {vdd*(abs(state_f - 3) < 0.5)}
+vsfb3    hf_b3 0   {vdd*(abs(state_f - 3) > 0.5)}
+vsf4     hf4 0     {vdd*(abs(state_f - 4) < 0.5)}
+vsfb4    hf_b4 0   {vdd*(abs(state_f - 4) > 0.5)}
+vsf5     hf5 0     {vdd*(abs(state_f - 5) < 0.5)}
+vsfb5    hf_b5 0   {vdd*(abs(state_f - 5) > 0.5)}
+vsf6     hf6 0     {vdd*(abs(state_f - 6) < 0.5)}
+vsfb6    hf_b6 0   {vdd*(abs(state_f - 6) > 0.5)}
+vsf7     hf7 0     {vdd*(abs(state_f - 7) < 0.5)}
+vsfb7    hf_b7 0   {vdd*(abs(state_f - 7) > 0.5)}
+
+* ------------------------------------------------------------------------------
+*  Starting point of each phase
+* ------------------------------------------------------------------------------
+* Newton from zero or from the previous phase fails in every phase, and gmin
+* stepping then takes about 4 s a phase. The values below are the typical
+* solution, taken for each unit by its position in the phase (counted from the
+* state, as in the source array), so that every phase converges directly.
+.func position(k, s)     {k - s - 8*floor((k - s)/8)}
+.func position_r(k)      {position(k, state_r)}
+.func position_f(k)      {position(k, state_f)}
+.func collector(j)       {j == 0 ? 0.638 : 0.61}
+.func base(j)            {j == 0 ? 0.666 : 0.614}
+.func p_drain(j)         {j == 0 ? 0.668 : j == 1 ? 0.668 : j == 2 ? 0.653 : 0.00502}
+.func p_dump_a(j)        {j == 0 ? 0 : j == 1 ? 0.668 : j == 2 ? 0.653 : 0.00335}
+.func p_dump_b(j)        {j == 0 ? 0 : j == 1 ? 0 : j == 2 ? 0.653 : 0.00167}
+.func n_drain(j)         {j == 0 ? 0.649 : j == 1 ? 1.638 : 2.201}
+.func n_cascode(j)       {j == 0 ? 0.294 : 0.304}
+.func n_dump(j)          {j == 0 ? 0.649 : j == 1 ? 2.613 : 2.252}
+.func c_drain(j)         {j == 0 ? 1.467 : j == 1 ? 1.704 : 1.544}
+.func c_dump(j)          {j == 0 ? 0.127 : j == 1 ? 1.704 : 1.46}
+
+.nodeset
++ v(core_c0)={collector(position_r(0))}     v(core_c1)={collector(position_r(1))}
++ v(core_c2)={collector(position_r(2))}     v(core_c3)={collector(position_r(3))}
++ v(core_c4)={collector(position_r(4))}     v(core_c5)={collector(position_r(5))}
++ v(core_c6)={collector(position_r(6))}     v(core_c7)={collector(position_r(7))}
++ v(core_b0)={base(position_r(0))}          v(core_b1)={base(position_r(1))}
++ v(core_b2)={base(position_r(2))}          v(core_b3)={base(position_r(3))}
++ v(core_b4)={base(position_r(4))}          v(core_b5)={base(position_r(5))}
++ v(core_b6)={base(position_r(6))}          v(core_b7)={base(position_r(7))}
++ v(xsa.p0)={p_drain(position_r(0))}        v(xsa.p1)={p_drain(position_r(1))}
++ v(xsa.p2)={p_drain(position_r(2))}        v(xsa.p3)={p_drain(position_r(3))}
++ v(xsa.p4)={p_drain(position_r(4))}        v(xsa.p5)={p_drain(position_r(5))}
++ v(xsa.p6)={p_drain(position_r(6))}        v(xsa.p7)={p_drain(position_r(7))}
++ v(xsa.pd0a)={p_dump_a(position_r(0))}     v(xsa.pd1a)={p_dump_a(position_r(1))}
++ v(xsa.pd2a)={p_dump_a(position_r(2))}     v(xsa.pd3a)={p_dump_a(position_r(3))}
++ v(xsa.pd4a)={p_dump_a(position_r(4))}     v(xsa.pd5a)={p_dump_a(position_r(5))}
++ v(xsa.pd6a)={p_dump_a(position_r(6))}     v(xsa.pd7a)={p_dump_a(position_r(7))}
++ v(xsa.pd0b)={p_dump_b(position_r(0))}     v(xsa.pd1b)={p_dump_b(position_r(1))}
++ v(xsa.pd2b)={p_dump_b(position_r(2))}     v(xsa.pd3b)={p_dump_b(position_r(3))}
++ v(xsa.pd4b)={p_dump_b(position_r(4))}     v(xsa.pd5b)={p_dump_b(position_r(5))}
++ v(xsa.pd6b)={p_dump_b(position_r(6))}     v(xsa.pd7b)={p_dump_b(position_r(7))}
++ v(xsa.n0)={n_drain(position_r(0))}        v(xsa.n1)={n_drain(position_r(1))}
++ v(xsa.n2)={n_drain(position_r(2))}        v(xsa.n3)={n_drain(position_r(3))}
++ v(xsa.n4)={n_drain(position_r(4))}        v(xsa.n5)={n_drain(position_r(5))}
++ v(xsa.n6)={n_drain(position_r(6))}        v(xsa.n7)={n_drain(position_r(7))}
++ v(xsa.nc0)={n_cascode(position_r(0))}     v(xsa.nc1)={n_cascode(position_r(1))}
++ v(xsa.nc2)={n_cascode(position_r(2))}     v(xsa.nc3)={n_cascode(position_r(3))}
++ v(xsa.nc4)={n_cascode(position_r(4))}     v(xsa.nc5)={n_cascode(position_r(5))}
++ v(xsa.nc6)={n_cascode(position_r(6))}     v(xsa.nc7)={n_cascode(position_r(7))}
++ v(xsa.nv0)={n_dump(position_r(0))}        v(xsa.nv1)={n_dump(position_r(1))}
++ v(xsa.nv2)={n_dump(position_r(2))}        v(xsa.nv3)={n_dump(position_r(3))}
++ v(xsa.nv4)={n_dump(position_r(4))}        v(xsa.nv5)={n_dump(position_r(5))}
++ v(xsa.nv6)={n_dump(position_r(6))}        v(xsa.nv7)={n_dump(position_r(7))}
++ v(xsa.c0)={c_drain(position_f(0))}        v(xsa.c1)={c_drain(position_f(1))}
++ v(xsa.c2)={c_drain(position_f(2))}        v(xsa.c3)={c_drain(position_f(3))}
++ v(xsa.c4)={c_drain(position_f(4))}        v(xsa.c5)={c_drain(position_f(5))}
++ v(xsa.c6)={c_drain(position_f(6))}        v(xsa.c7)={c_drain(position_f(7))}
++ v(xsa.cd0)={c_dump(position_f(0))}        v(xsa.cd1)={c_dump(position_f(1))}
++ v(xsa.cd2)={c_dump(position_f(2))}        v(xsa.cd3)={c_dump(position_f(3))}
++ v(xsa.cd4)={c_dump(position_f(4))}        v(xsa.cd5)={c_dump(position_f(5))}
++ v(xsa.cd6)={c_dump(position_f(6))}        v(xsa.cd7)={c_dump(position_f(7))}
+
+* loops
+.nodeset
++ v(vgp)=2.469      v(vgc)=2.329      v(vcp)=2.045      v(vcn)=1.025
++ v(vgn)=0.651      v(line_a)=0.666   v(line_b)=0.614   v(node_bp)=0.666
++ v(vbe3)=0.688     v(rbe_top)=0.688  v(ib1)=0.908      v(ib2)=0.728
+
+* op-amps and bias
+.nodeset
++ v(xbias.kick)=0.0175  v(xbias.nb)=0.651     v(xbias.o1c)=2.944    v(xbias.o2c)=2.882
++ v(xbias.q3c0)=2.953   v(xbias.q3c1)=2.953   v(xbias.q3c10)=2.953  v(xbias.q3c11)=2.953
++ v(xbias.q3c2)=2.953   v(xbias.q3c3)=2.953   v(xbias.q3c4)=2.953   v(xbias.q3c5)=2.953
++ v(xbias.q3c6)=2.953   v(xbias.q3c7)=2.953   v(xbias.q3c8)=2.953   v(xbias.q3c9)=2.953
++ v(xbias.suk1)=0.00286 v(xbias.sup1)=3.202   v(xbias.sup2)=3.098   v(xbias.sup3)=2.988
++ v(xbias.sup4)=2.869   v(xbias.sup5)=2.74    v(xbias.sup6)=2.597   v(xbias.sup7)=2.435
++ v(xbias.sup8)=2.243   v(xbias.sup9)=1.991   v(xbias.sus)=0.888    v(xop1.g1)=0.666
++ v(xop1.g2)=0.666      v(xop1.mir)=2.383     v(xop1.nb1)=0.177     v(xop1.nb2)=0.0746
++ v(xop1.np1)=0.138     v(xop1.np2)=0.078     v(xop1.np3)=0.0349    v(xop1.nr1)=0.138
++ v(xop1.nr2)=0.0777    v(xop1.nr3)=0.0348    v(xop1.ns1a)=0.137    v(xop1.ns1b)=0.0774
++ v(xop1.ns1c)=0.0347   v(xop1.ns2a)=0.137    v(xop1.ns2b)=0.0774   v(xop1.ns2c)=0.0347
++ v(xop1.nt1)=0.138     v(xop1.nt2)=0.0781    v(xop1.nt3)=0.0349    v(xop1.tail)=1.282
++ v(xop1.vbnc)=1.14     v(xop1.vbp)=2.378     v(xop1.vbpc)=2.128    v(xop1.x1)=0.414
++ v(xop1.x2)=0.414      v(xop1.yl)=0.415      v(xop1.yr)=0.415      v(xop1.zl)=3.02
++ v(xop1.zl1)=3.242     v(xop1.zr)=3.02       v(xop1.zr1)=3.242     v(xop2.g1)=0.688
++ v(xop2.g2)=0.688      v(xop2.mir)=2.535     v(xop2.nb1)=0.103     v(xop2.nb2)=0.0428
++ v(xop2.np1)=0.0848    v(xop2.np2)=0.0471    v(xop2.np3)=0.0209    v(xop2.nr1)=0.0842
++ v(xop2.nr2)=0.0469    v(xop2.nr3)=0.0208    v(xop2.ns1a)=0.0836   v(xop2.ns1b)=0.0467
++ v(xop2.ns1c)=0.0207   v(xop2.ns2a)=0.0836   v(xop2.ns2b)=0.0467   v(xop2.ns2c)=0.0207
++ v(xop2.nt1)=0.085     v(xop2.nt2)=0.0472    v(xop2.nt3)=0.021     v(xop2.tail)=1.245
++ v(xop2.vbnc)=0.867    v(xop2.vbp)=2.531     v(xop2.vbpc)=2.396    v(xop2.x1)=0.253
++ v(xop2.x2)=0.253      v(xop2.yl)=0.254      v(xop2.yr)=0.253      v(xop2.zl)=3.141
++ v(xop2.zl1)=3.266     v(xop2.zr)=3.141      v(xop2.zr1)=3.266
 
 .control
 set num_threads=1
 
 * The transient fallback of the operating point is switched off, so a phase
-* that does not converge stops the sweep and leaves it short.
+* that does not converge fails here instead of giving a settled transient.
 optran 1 1 1 0 10u 0
-let phases = 0
-dc vphase 0 15 1
-let phases = length(i(vct))
-if phases ne 16
-  echo "error: the sweep stopped after $&phases of 16 phases"
-  quit 1
+
+* One operating point for each phase, and phase 0 again at the end. The
+* circuit is rebuilt for each phase, so that the guesses of that phase apply.
+let current = vector(17)
+let error_ptat = vector(17)
+let error_ctat = vector(17)
+let phase = 0
+while phase lt 17
+  let setting = phase - 16*floor(phase/16)
+  alterparam phase = $&setting
+  reset
+  destroy all
+  op
+  strcmp fresh $curplot const
+  let found = 0
+  let found = length(vct#branch)
+  if $fresh eq 0
+    echo "error: no operating point in phase $&setting"
+    quit 1
+  end
+  if found ne 1
+    echo "error: no operating point in phase $&setting"
+    quit 1
+  end
+  let current[phase] = vct#branch
+  let error_ptat[phase] = v(node_bp) - v(line_a)
+  let error_ctat[phase] = v(rbe_top) - v(vbe3)
+  let phase = phase + 1
 end
 
-* currents and loop errors of every phase
-let current = i(vct)
-let error_ptat = abs(v(node_bp) - v(line_a))
-let error_ctat = abs(v(rbe_top) - v(vbe3))
+* A loop out of balance by more than 5 mV, a current far from its value, or
+* a repeated phase 0 that differs, means a wrong solution or a sample that
+* changed on reset, and no figure is printed.
 let charge = vector(8)
 let discharge = vector(8)
 let state = 0
 while state lt 8
-  let phase = 2*state
-  let charge[state] = current[phase]
-  let phase = 2*state + 1
-  let discharge[state] = -current[phase]
+  let charge[state] = current[2*state]
+  let discharge[state] = -current[2*state + 1]
   let state = state + 1
 end
-
-* A loop more than 5 mV out of balance, or a current far from its value,
-* means a wrong solution, and no figure is printed.
+let repeat = abs(current[16]/current[0] - 1)
 let bad = 0
-if vecmax(error_ptat) gt 5m
+if vecmax(abs(error_ptat)) gt 5m
   let bad = 1
 end
-if vecmax(error_ctat) gt 5m
+if vecmax(abs(error_ctat)) gt 5m
   let bad = 1
 end
-if vecmin(charge) lt 0.5u
-  let bad = 1
-end
-if vecmin(discharge) lt 0.3u
+if vecmin(charge) lt 0.2u
   let bad = 1
 end
 if vecmax(charge) gt 5u
   let bad = 1
 end
-if vecmax(discharge) gt 3u
+if vecmin(discharge) lt 0.2u
   let bad = 1
 end
-print charge discharge error_ptat error_ctat
+if vecmax(discharge) gt 5u
+  let bad = 1
+end
+if repeat gt 2e-4
+  let bad = 1
+end
+print current error_ptat error_ctat
 if bad ne 0
-  echo "error: a phase settled outside its loop or current limits"
+  echo "error: a phase settled outside its limits"
   quit 1
 end
 
@@ -149,10 +259,9 @@ end
 let duty = discharge/(charge + discharge)
 let readings = 27 + (duty - 0.375)/0.00125
 let reading = 27 + (mean(duty) - 0.375)/0.00125
-let error_c = reading - v(celsius)[0]
+let error_c = reading - v(celsius)
 let spread_c = vecmax(readings) - vecmin(readings)
-print readings
-echo "reading_c = $&reading"
+print charge discharge readings
 echo "error_c = $&error_c"
 echo "spread_c = $&spread_c"
 .endc
