@@ -41,7 +41,9 @@ through d_cosim and Verilator. `piazza_therm/readout.py` turns a recorded
 
 ## 2 Ports
 
-The top cell has the following ports.
+The product cell has the following ports. In the SPICE top netlist the
+sequencer sits outside `piazza_therm`, so its decoded lines are ports there and
+rst_n goes to the sequencer alone.
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
@@ -55,7 +57,33 @@ The top cell has the following ports.
 
 ## 3 Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet), in the
+sign-off run `signoff run signoff/piazza_therm.toml` of this revision, at the
+corners typical (tt, 3.3 V, 27 C), slow_cold (ss with res, cap and hbt wcs,
+3.0 V, -40 C) and fast_hot (ff with res, cap and hbt bcs, 3.6 V, 125 C). The
+following table gives each row of the specification with its worst figure.
+
+| Row | Limit | Typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| untrimmed reading error at the corner temperature (C) | +-6 | +0.009 | -0.414 | +1.654 | function |
+| reading error after trim at 27 C, at -40 / 27 / 125 C (C) | +-1.5 | +0.40 / +0.01 / +0.29 | +0.70 / +0.04 / -0.45 | +0.25 / +0.04 / +0.81 | reading |
+| trim code chosen at 27 C | | 32 | 39 | 28 | reading |
+| untrimmed reading at 27 C over 30 mismatch samples, mean + 3 sigma (C) | 1.0 | 0.999 | | | mismatch |
+| chopped PTAT op-amp DC gain, worse chopper state (dB) | >= 74 | 97.8 | 113.5 | 82.9 | opamp |
+| supply sensitivity, 3.0 to 3.6 V at 27 C (C/V) | 0.2 | 0.023 | 0.116 | 0.034 | supply |
+| supply current at 3.3 V, 27 C (uA) | 80 | 69.1 | | | function |
+| eight-period cycle, longest of -40 / 27 / 125 C (us) | 500 | 249.4 | 242.8 | 242.6 | reading |
+| highest collector-emitter voltage of any npn13G2 (V) | 1.5 | 0.72 | 0.80 | 0.59 | startup |
+| start-up settling with reset held (us) | 100 | 12.4 | 23.0 | 7.1 | startup |
+| per-period spread of the readings (C) | | 0.015 | 0.009 | 0.016 | function |
+
+The trimmed errors are drawn in `doc/accuracy.png`, which `doc/plot_accuracy.py`
+makes from the same run. The mismatch row is met by 0.001 C only (mean
++0.173 C, sigma 0.275 C); its figure is the specification's limit to within the
+uncertainty of 30 samples. At fast_hot the supply current is 93.5 uA, which no
+row judges. The rows of the loop, model, logic and flow benches, the layouts and
+the planted faults are not built yet and stand in `signoff/pending`, with every
+other open item.
 
 ## 4 Use
 
@@ -88,4 +116,28 @@ Python 3.11 with numpy, scipy, matplotlib and pytest, which `.ci/run` installs.
 
 ## 6 Simulation time
 
-SIMULATION_TIME
+A whole-sensor transient starts from a converged operating point and runs for
+eleven periods predicted from the corner's temperature and supply, at a 50 ns
+largest step. Halving the step and the relative tolerance (25 ns, 5e-5) moved
+the typical reading by 0.0004 C.
+
+The following table gives the time of each whole-sensor transient of the
+function bench. The first column is the user CPU time of `signoff sim` for the
+bench alone, the second the wall time of the same run inside the sign-off run,
+where eight cores are shared.
+
+| Corner | signoff sim (CPU) | In the sign-off run (wall) | Budget |
+|---|---|---|---|
+| typical | 185 s | 181 s | 180 s |
+| slow_cold | 128 s | 170 s | 300 s |
+| fast_hot | 152 s | 214 s | 300 s |
+
+The typical transient exceeds its budget by about 5 s (3 %). Most of its time
+goes to the few hundred nanoseconds after each trigger edge, when the sequencer
+lines, 18 level shifters and both loops settle at steps of about 10 ps. The
+start-up bench runs 250 us longer than the function bench and took 142 s of
+CPU at slow_cold.
+
+The whole sign-off run took 12 min 20 s of wall time and 84 CPU minutes on 8
+cores, against about 25 minutes planned. The CI run, with the build and the
+tests, took CI_DURATION.
