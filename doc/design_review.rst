@@ -54,7 +54,7 @@ its fix.
        2 mV of offset sigma.
      - costs margin
      - Input pair of 360 um2 per device with long folding and mirror devices,
-       for an offset sigma of 0.35 mV.
+       for an offset sigma of 0.35 mV in 100 hand-run samples at typical.
      - ``untrimmed_spread`` row, mismatch bench over 30 samples: covered. Op-amp
        bench under the same samples: run while designing, figure in the
        datasheet.
