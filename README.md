@@ -75,7 +75,7 @@ following table gives each row of the specification with its worst figure.
 | eight-period cycle, longest of -40 / 27 / 125 C (us) | 500 | 249.4 | 242.8 | 242.6 | reading |
 | highest collector-emitter voltage of any npn13G2 (V) | 1.5 | 0.72 | 0.80 | 0.59 | startup |
 | start-up settling with reset held (us) | 100 | 12.4 | 23.0 | 7.1 | startup |
-| per-period spread of the readings (C) | | 0.015 | 0.009 | 0.016 | function |
+| per-period spread of the readings (C) | | 0.015 | 0.008 | 0.015 | function |
 
 The trimmed errors are drawn in `doc/accuracy.png`, which `doc/plot_accuracy.py`
 makes from the same run. The mismatch row is met by 0.001 C only (mean
