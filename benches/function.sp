@@ -41,7 +41,8 @@ let vbe3 = 0.687 - 1.9m*(celsius - 27)
 let supply = @vsup[dc]
 let period = 10p*(supply - 1.3)*(409.9k/vbe3 + 51.3k/dvbe)
 let stop = 11*period
-echo "predicted_period_us = $&period"
+let period_us = period*1e6
+echo "predicted_period_us = $&period_us"
 tran 50n $&stop
 wrdata dcm.txt v(dcm_out) i(vsup)
 .endc

@@ -58,7 +58,7 @@ save v(vdd) v(ptat) v(dcm_out) v(xdut.vgp) v(xdut.xbias.kick) v(xdut.vbe3)
 let celsius = $temp
 let dvbe = 51.6m*(celsius + 273.15)/300.15
 let vbe3 = 0.687 - 1.9m*(celsius - 27)
-let period = 10p*(supply - 1.3)*(409.9k/vbe3 + 51.2k/dvbe)
+let period = 10p*(supply - 1.3)*(409.9k/vbe3 + 51.3k/dvbe)
 let stop = 250u + 10*period
 tran 50n $&stop
 wrdata startup.txt v(vdd) v(ptat) v(xdut.vgp) v(xdut.xbias.kick) v(dcm_out)
