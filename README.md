@@ -140,5 +140,5 @@ CPU at slow_cold.
 
 The whole sign-off run took 12 min 20 s of wall time and 84 CPU minutes on 8
 cores, against about 25 minutes planned. The CI run, with the build and the
-tests, took 9 min 42 s on a clean clone with an empty HOME (582 s), of which the
-sign-off run took 551 s.
+tests, took 582 s and 753 s in two clean-clone runs with an empty HOME, of
+which the sign-off run took 551 s and 723 s.
