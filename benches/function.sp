@@ -28,19 +28,25 @@ cload    dcm_out 0 200f   $ timer input and its routing
 * active, so the latch has one operating point and the first period charges.
 .ic v(xdut.ct)=0.5
 
+* corner factor of the timing product R*C, read from the kit's corner libraries
+.csparam rc_corner = {rsh_rppd/260*cap_carea/1.5e-15}
+
 .control
 set num_threads=1
 save v(dcm_out) i(vsup) v(xdut.ct)
 
-* Eleven periods predicted from the corner: the first-cut currents VBE3/R_BE and
-* dVBE/R_PTAT at this temperature, and a window of vdd - 1.3 V, which is wider
-* than the trigger's own at every corner.
-let celsius = $temp
-let dvbe = 51.6m*(celsius + 273.15)/300.15
-let vbe3 = 0.687 - 1.9m*(celsius - 27)
-let supply = @vsup[dc]
-let period = 10p*(supply - 1.3)*(409.9k/vbe3 + 51.3k/dvbe)
-let stop = 11*period
+* The readout averages whole periods 3 to 10, so the run stops after the first
+* partial period (about 1.1 periods from the ramp below the window), ten whole
+* periods and a margin. The period estimate is a fit to the first-cut periods
+* of the schematic at the three corners, within 3 % of each: linear in the
+* window (vdd - 1.3 V), as the corner's rppd sheet resistance times its cmim
+* area capacitance to the power 0.78, and flat within 8 % over temperature.
+* A stop that comes too early leaves fewer than ten whole periods, which the
+* readout refuses.
+let warm = $temp - 27
+let shape = 1 + 0.55m*(abs(warm) - warm) + 0.2m*(abs(warm) + warm)
+let period = 14.45u*(@vsup[dc] - 1.3)*rc_corner^0.78*shape
+let stop = 11.7*period
 let period_us = period*1e6
 echo "predicted_period_us = $&period_us"
 tran 50n $&stop

@@ -46,6 +46,7 @@ rptat    ptat_raw ptat 100k
 cptat    ptat 0 2p
 
 .csparam supply = {vdd}
+.csparam rc_corner = {rsh_rppd/260*cap_carea/1.5e-15}
 
 .control
 set num_threads=1
@@ -53,36 +54,20 @@ save v(vdd) v(ptat) v(dcm_out) v(xdut.vgp) v(xdut.xbias.kick) v(xdut.vbe3)
 + v(xdut.core_c0) v(xdut.core_c1) v(xdut.core_c2) v(xdut.core_c3)
 + v(xdut.core_c4) v(xdut.core_c5) v(xdut.core_c6) v(xdut.core_c7)
 
-* Reset is released at 250 us and ten periods follow, predicted as in the
-* function testbench.
-let celsius = $temp
-let dvbe = 51.6m*(celsius + 273.15)/300.15
-let vbe3 = 0.687 - 1.9m*(celsius - 27)
-let period = 10p*(supply - 1.3)*(409.9k/vbe3 + 51.3k/dvbe)
-let stop = 250u + 10*period
+* Reset is released at 250 us; the readout discards two whole periods after the
+* release and averages the next eight. The stop allows the partial period in
+* progress at the release, ten whole periods and a margin, with the period
+* estimated as in the function testbench.
+let warm = $temp - 27
+let shape = 1 + 0.55m*(abs(warm) - warm) + 0.2m*(abs(warm) + warm)
+let period = 14.45u*(supply - 1.3)*rc_corner^0.78*shape
+let stop = 250u + 11.7*period
 tran 50n $&stop
 wrdata startup.txt v(vdd) v(ptat) v(xdut.vgp) v(xdut.xbias.kick) v(dcm_out)
+wrdata dcm.txt v(dcm_out)
 
-* Settling, reset held
-* Vector arithmetic stands in for meas, so the log holds the two figures alone.
-* Each search below is checked for an empty result before its figure is printed.
-* A loop that is already inside the band when the ramp reaches 90 % reads zero.
-let vdd_90 = 0.9*supply
-let ramp_90 = vecmin(time + 1*(v(vdd) lt vdd_90))
-let held = time le 249.5u
-let time_final = vecmax(time*held)
-let ptat_final = vecmax(v(ptat)*(time eq time_final))
-let outside = abs(v(ptat) - ptat_final) gt 0.01*ptat_final
-let ptat_last = vecmax(time*outside*held)
-if ramp_90 lt 1 and ptat_final gt 1m and ptat_last gt 0
-  let settle = (ptat_last - ramp_90)*1e6
-  if settle lt 0
-    let settle = 0
-  end
-  echo "settle_us = $&settle"
-else
-  echo "no settling found"
-end
+* Settling against the live value and the first reading after the release are
+* taken from these records by benches/startup_post.py.
 
 * Collector-emitter voltages, emitters on vss
 let vce_max = vecmax(v(xdut.vbe3))

@@ -129,3 +129,57 @@ its fix.
      - cosmetic
      - Judged at typical over the model's mismatch samples.
      - Model bench, ``model_accuracy`` row: later.
+
+3 Second review
+===============
+
+Two more cases were found by reading the plan and the specification after the
+first cut was built. Each was run against the first cut, and both held. The
+following table gives each with its failing case, its severity, its fix and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - S1
+     - The start-up figure measured settling against the value of I_PTAT at
+       the end of the reset-held time. A loop that never leaves its
+       zero-current state settles at once on its own leakage, and no figure
+       asked for the periods after reset. With the start-up pull-down cut in a
+       copy of the bias cell, the first cut's bench printed a passing
+       ``settle_us`` at slow_cold.
+     - blocks
+     - ``settle_us`` is measured against the live value: the mean voltage
+       across R_PTAT over the first valid eight periods after reset is
+       released. The bench fails unless those periods occur, read within
+       +-6 C of the temperature, and the live value lies within 5 % of
+       n*VT*ln 7.
+     - ``startup`` row, start-up bench with ``benches/startup_post.py`` at
+       every corner, and ``tests/test_startup_post.py`` on a dead loop, a
+       late start and a stopped oscillator: covered. A planted fault that cuts
+       the start-up: later (``fault_circuit`` in ``signoff/pending``).
+   * - S2
+     - The counter steps first on the third rising edge of trig after rst_n
+       rises. Whole periods 1 and 2 run state 0 of the rising copy, and the
+       charge phase of period 2 still uses state 0 of the falling copy. An
+       average over periods 1 to 8 or 2 to 9 counts a state twice and misses
+       another. The first cut's readout took the last eight periods of each
+       record, which at slow_cold held only 8 or 9 whole periods: the
+       function bench averaged periods 2 to 9 and the trimmed 125 C run of
+       the reading bench periods 1 to 8.
+     - costs margin
+     - The first valid average covers whole periods 3 to 10 after rst_n
+       rises, whole period 1 starting at the first rising edge of dcm_out
+       after the release. The readout discards two whole periods and averages
+       the next eight, and refuses a record with fewer than ten. Every
+       whole-sensor transient runs for the first partial period, ten whole
+       periods and a margin. The README states the rule for the user.
+     - Readout tests on ten, nine, eight and seven periods and on twelve
+       unequal periods; the function, reading, supply and start-up benches at
+       every corner: covered.

@@ -10,6 +10,12 @@ from dataclasses import dataclass
 import numpy as np
 
 PERIODS          = 8
+# The reset synchroniser releases the counter on the second rising edge of trig
+# after rst_n rises, so whole periods 1 and 2 both run state 0 on the rising
+# copy, and period 2 still charges with the falling copy's state 0 of period 1.
+# Whole periods 3 to 10 are the first to hold each of the eight states once in
+# both copies.
+DISCARDED        = 2
 DUTY_AT_27C      = 0.375
 DUTY_PER_KELVIN  = 0.00125
 MIN_SWING_V      = 0.1
@@ -39,6 +45,8 @@ class Readout:
     cycle_us:  float
     idd_ua:    float | None
     threshold: float
+    start_s:   float
+    stop_s:    float
 
 
 def reading_from_duty(duty):
@@ -159,7 +167,7 @@ def mean_over(time, values, start, stop):
 #  Readout
 # ------------------------------------------------------------------------------
 
-def measure(record, skip=0.0, periods=PERIODS):
+def measure(record, skip=0.0, periods=PERIODS, discard=DISCARDED):
     time, voltage = record.time, record.voltage
     kept = time >= time[0] + skip
     if np.count_nonzero(kept) < 2:
@@ -171,12 +179,14 @@ def measure(record, skip=0.0, periods=PERIODS):
     rises, falls = find_edges(time, voltage, threshold)
 
     whole = max(len(rises) - 1, 0)
-    if whole < periods:
+    if whole < discard + periods:
         raise ReadoutError(f"record holds {whole} whole periods, "
-                           f"{periods} are needed")
+                           f"{discard + periods} are needed ({discard} "
+                           f"discarded after reset, {periods} averaged)")
 
-    # Last whole periods, each rise paired with the fall that follows it
-    rises = rises[-(periods + 1):]
+    # Whole periods discard+1 to discard+periods, each rise paired with the
+    # fall that follows it
+    rises = rises[discard:discard + periods + 1]
     falls = falls[np.searchsorted(falls, rises[:-1])]
     t_high = falls - rises[:-1]
     t_low = rises[1:] - falls
@@ -196,12 +206,15 @@ def measure(record, skip=0.0, periods=PERIODS):
                    d_avg=d_avg, reading_c=float(reading_from_duty(d_avg)),
                    spread_c=float(readings.max() - readings.min()),
                    period_us=cycle / periods * 1e6, cycle_us=cycle * 1e6,
-                   idd_ua=idd_ua, threshold=threshold)
+                   idd_ua=idd_ua, threshold=threshold,
+                   start_s=float(rises[0]), stop_s=float(rises[-1]))
 
 
-def read_file(path, current=False, skip_us=0.0, periods=PERIODS):
+def read_file(path, current=False, skip_us=0.0, periods=PERIODS,
+              discard=DISCARDED):
     record = load_record(path, current=current)
-    return measure(record, skip=skip_us * 1e-6, periods=periods)
+    return measure(record, skip=skip_us * 1e-6, periods=periods,
+                   discard=discard)
 
 
 def figures(readout, temp=None, per_period=False):
@@ -235,17 +248,37 @@ def main(argv=None):
     parser.add_argument("--current", action="store_true",
                         help="mean supply current from the fourth column")
     parser.add_argument("--skip-us", type=float, default=0.0, metavar="T",
-                        help="settling time ignored at the start")
+                        help="time ignored at the start, such as the time "
+                             "until rst_n rises")
+    parser.add_argument("--discard", type=int, default=DISCARDED, metavar="N",
+                        help="whole periods discarded after the skipped time "
+                             f"(default {DISCARDED}: the first valid average "
+                             "covers whole periods 3 to 10 after reset)")
+    parser.add_argument("--within", type=float, metavar="C",
+                        help="with --temp, exit non-zero when the reading is "
+                             "further than this from the temperature")
     parser.add_argument("--periods", action="store_true",
                         help="also print the eight per-period readings")
     args = parser.parse_args(argv)
 
     try:
+        if args.discard < 0:
+            raise ReadoutError("--discard must not be negative")
+        if args.within is not None and args.temp is None:
+            raise ReadoutError("--within needs --temp")
         readout = read_file(args.file, current=args.current,
-                            skip_us=args.skip_us)
+                            skip_us=args.skip_us, discard=args.discard)
     except ReadoutError as error:
         print(f"readout: {args.file}: {error}", file=sys.stderr)
         return 1
+
+    if args.within is not None:
+        error = readout.reading_c - args.temp
+        if not abs(error) <= args.within:
+            print(f"readout: {args.file}: reading {readout.reading_c:.3f} C "
+                  f"is {error:+.3f} C from {args.temp:g} C, outside "
+                  f"+-{args.within:g} C", file=sys.stderr)
+            return 1
 
     print("\n".join(figures(readout, temp=args.temp,
                             per_period=args.periods)))

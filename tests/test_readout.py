@@ -87,13 +87,13 @@ PERIODS = np.linspace(26e-6, 34e-6, 10)
                                           ("ramp_down.txt", DUTIES[::-1])])
 def test_unequal_periods(name, duties):
     result = read(name)
-    expected = duties[-8:]
+    expected = duties[2:10]
     assert np.allclose(result.duty, expected, atol=1e-7)
-    assert np.allclose(result.t_high, expected * PERIODS[-8:], atol=1e-11)
+    assert np.allclose(result.t_high, expected * PERIODS[2:10], atol=1e-11)
     assert result.d_avg == pytest.approx(np.mean(expected), abs=1e-7)
     assert result.spread_c == pytest.approx(0.14 / 0.00125, abs=1e-4)
     assert result.spread_c > 0
-    assert result.cycle_us == pytest.approx(np.sum(PERIODS[-8:]) * 1e6, abs=1e-6)
+    assert result.cycle_us == pytest.approx(np.sum(PERIODS[2:10]) * 1e6, abs=1e-6)
     assert np.allclose(result.readings, 27 + (expected - 0.375) / 0.00125,
                        atol=1e-4)
 
@@ -102,25 +102,50 @@ def test_unequal_periods(name, duties):
 #  Period count and settling
 # ------------------------------------------------------------------------------
 
-def test_seven_periods_refused():
-    with pytest.raises(readout.ReadoutError, match="7 whole periods"):
-        read("seven_periods.txt")
+# The first valid average covers whole periods 3 to 10 after reset, so a
+# record needs ten whole periods.
+
+@pytest.mark.parametrize("name, whole", [("seven_periods.txt", 7),
+                                         ("eight_periods.txt", 8),
+                                         ("nine_periods.txt", 9)])
+def test_fewer_than_ten_periods_refused(name, whole):
+    with pytest.raises(readout.ReadoutError, match=f"{whole} whole periods"):
+        read(name)
 
 
-def test_eight_periods_accepted():
-    result = read("eight_periods.txt")
+def test_ten_periods_accepted():
+    result = read("ten_periods.txt")
     assert result.d_avg == pytest.approx(0.4, abs=1e-6)
 
 
-def test_skip_leaves_eight_periods():
-    result = read("known_duty.txt", current=True, skip_us=35)
+def test_eight_periods_without_discard_accepted():
+    result = read("eight_periods.txt", discard=0)
+    assert result.d_avg == pytest.approx(0.4, abs=1e-6)
+
+
+TWELVE_DUTIES = np.linspace(0.30, 0.52, 12)
+TWELVE_PERIODS = np.linspace(26e-6, 37e-6, 12)
+
+
+@pytest.mark.parametrize("discard", [2, 0, 4])
+def test_window_follows_discarded_periods(discard):
+    # Periods 3 to 10 by default: neither the first eight nor the last eight
+    result = read("twelve_periods.txt", discard=discard)
+    window = slice(discard, discard + 8)
+    assert np.allclose(result.duty, TWELVE_DUTIES[window], atol=1e-7)
+    assert result.cycle_us == pytest.approx(
+        np.sum(TWELVE_PERIODS[window]) * 1e6, abs=1e-6)
+
+
+def test_skip_leaves_ten_periods():
+    result = read("known_duty.txt", current=True, skip_us=25)
     assert result.d_avg == pytest.approx(0.4, abs=1e-6)
     assert result.idd_ua == pytest.approx(2.6, abs=1e-4)
 
 
-def test_skip_leaves_seven_periods():
-    with pytest.raises(readout.ReadoutError, match="7 whole periods"):
-        read("known_duty.txt", skip_us=65)
+def test_skip_leaves_nine_periods():
+    with pytest.raises(readout.ReadoutError, match="9 whole periods"):
+        read("known_duty.txt", skip_us=35)
 
 
 # ------------------------------------------------------------------------------
@@ -164,6 +189,30 @@ def test_cli_figures():
     assert "reading_c_9" not in figures
 
 
+@pytest.mark.parametrize("temp, within, passes", [(46.5, 1.0, True),
+                                                  (48.5, 1.0, False),
+                                                  (45.5, 1.0, False),
+                                                  (45.5, 3.0, True),
+                                                  (50.5, 3.0, False)])
+def test_cli_within(temp, within, passes):
+    # The record reads 47.0 C: errors of both signs on either side of the bound
+    done = run_cli(str(CASES / "known_duty.txt"), "--temp", str(temp),
+                   "--within", str(within))
+    if passes:
+        assert done.returncode == 0, done.stderr
+        assert parse_figures(done.stdout)["reading_c"] == pytest.approx(47.0, abs=1e-3)
+    else:
+        assert done.returncode != 0
+        assert done.stdout == ""
+        assert "outside" in done.stderr
+
+
+def test_cli_within_needs_temp():
+    done = run_cli(str(CASES / "known_duty.txt"), "--within", "6")
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
 def test_cli_no_error_without_temp():
     done = run_cli(str(CASES / "known_duty.txt"))
     assert done.returncode == 0, done.stderr
@@ -172,8 +221,8 @@ def test_cli_no_error_without_temp():
     assert "idd_ua" not in figures
 
 
-@pytest.mark.parametrize("name", ["seven_periods.txt", "non_number.txt",
-                                  "missing.txt"])
+@pytest.mark.parametrize("name", ["seven_periods.txt", "nine_periods.txt",
+                                  "non_number.txt", "missing.txt"])
 def test_cli_failure_prints_no_figure(name):
     done = run_cli(str(CASES / name), "--temp", "27")
     assert done.returncode != 0

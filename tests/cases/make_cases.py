@@ -81,8 +81,9 @@ def write(name, columns, edit=None):
 # ------------------------------------------------------------------------------
 
 def known_duty():
-    periods = np.full(10, PERIOD_S)
-    duties = np.full(10, 0.4)
+    # Eleven periods, so that the inverted record still holds ten whole ones
+    periods = np.full(11, PERIOD_S)
+    duties = np.full(11, 0.4)
     time, voltage, rises = waveform(duties, periods, 60, seed=1)
     extra_until = rises[2] - 2 * EDGE_S
     current = supply_current(time, voltage, extra_until)
@@ -107,13 +108,20 @@ def unequal():
     time, voltage, _ = waveform(duties[::-1], periods, 60, seed=3)
     write("ramp_down.txt", [time, voltage])
 
+    # Twelve periods, so that periods 3 to 10 differ from the last eight
+    duties = np.linspace(0.30, 0.52, 12)
+    periods = np.linspace(26e-6, 37e-6, 12)
+    time, voltage, _ = waveform(duties, periods, 60, seed=5)
+    write("twelve_periods.txt", [time, voltage])
+
 
 # ------------------------------------------------------------------------------
 #  Period count
 # ------------------------------------------------------------------------------
 
 def period_count():
-    for name, count in (("seven_periods.txt", 7), ("eight_periods.txt", 8)):
+    for name, count in (("seven_periods.txt", 7), ("eight_periods.txt", 8),
+                        ("nine_periods.txt", 9), ("ten_periods.txt", 10)):
         time, voltage, _ = waveform(np.full(count, 0.4),
                                     np.full(count, PERIOD_S), 40, seed=count)
         write(name, [time, voltage])
@@ -156,8 +164,54 @@ def garbled():
     write("scale_mismatch.txt", [time, voltage, scale, -np.full_like(time, 1e-6)])
 
 
+# ------------------------------------------------------------------------------
+#  Start-up records, as startup.sp writes them
+# ------------------------------------------------------------------------------
+# Supply ramp to 3.3 V over 100 us, reset released at 250 us, then twelve
+# periods at duty 0.375 (27.0 C). v(ptat) rises to 51.5 mV with a first-order
+# step at the given start time, or stays at 20 uV where the loop never starts.
+
+RELEASE_S   = 250e-6
+LIVE_V      = 51.5e-3
+LEAK_V      = 20e-6
+
+
+def startup_record(name, start_s, tau_s=3e-6, oscillates=True):
+    periods = np.full(12, PERIOD_S)
+    time, dcm, _ = waveform(np.full(12, 0.375), periods, 20, seed=6)
+    time = time + RELEASE_S + 5e-6
+    head = np.linspace(0.0, RELEASE_S + 5e-6, 800, endpoint=False)
+    time = np.concatenate((head, time))
+    dcm = np.concatenate((np.zeros_like(head), dcm))
+    if not oscillates:
+        dcm = np.zeros_like(time)
+
+    vdd = np.clip(time / 100e-6, 0.0, 1.0) * 3.3
+    if start_s is None:
+        ptat = np.full_like(time, LEAK_V)
+    else:
+        ptat = np.where(time < start_s, LEAK_V,
+                        LIVE_V * (1 - np.exp(-np.clip(time - start_s, 0, None) / tau_s)))
+
+    (HERE / name).mkdir(exist_ok=True)
+    zeros = np.zeros_like(time)
+    # Columns as startup.sp writes them: v(vdd) v(ptat) v(xdut.vgp)
+    # v(xdut.xbias.kick) v(dcm_out), each after its own time column
+    write(f"{name}/startup.txt", [time, vdd, time, ptat, time, zeros,
+                                  time, zeros, time, dcm])
+    write(f"{name}/dcm.txt", [time, dcm])
+
+
+def startup():
+    startup_record("startup_live", start_s=90e-6)
+    startup_record("startup_late", start_s=200e-6)
+    startup_record("startup_dead_loop", start_s=None)
+    startup_record("startup_stopped", start_s=90e-6, oscillates=False)
+
+
 if __name__ == "__main__":
     known_duty()
     unequal()
     period_count()
     garbled()
+    startup()

@@ -1,0 +1,116 @@
+# ------------------------------------------------------------------------------
+#  startup_post.py    settling and first reading of the start-up testbench
+# ------------------------------------------------------------------------------
+# Reads the records that startup.sp writes in its run folder:
+#   startup.txt  time, v(vdd), v(ptat), v(xdut.vgp), v(xdut.xbias.kick), v(dcm_out)
+#   dcm.txt      time, v(dcm_out)
+# and prints
+#   settle_us     time from the supply ramp reaching 90 % until the voltage
+#                 across R_PTAT stays within 1 % of its live value, reset held
+#   live_ptat_mv  the live value: its mean over the eight averaged periods
+#                 after reset is released, while the sensor runs
+#   reading_c, error_c, spread_c  the first valid eight-period reading after
+#                 reset is released (whole periods 3 to 10)
+# It exits non-zero, printing no figure, when the periods after the release do
+# not occur, when their reading is further than 6 C from the temperature, or
+# when the live value is further than 5 % from n*VT*ln 7 (the PTAT loop's own
+# equation). A loop that never starts therefore fails here instead of
+# settling on its leakage.
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from piazza_therm import readout  # noqa: E402
+
+RESET_RELEASE_S = 250e-6     # rst_n rises in startup.sp
+HELD_UNTIL_S    = 249.5e-6   # last sample counted as reset held
+BAND            = 0.01       # settling band around the live value
+READING_BOUND_C = 6.0        # first reading against the temperature
+LIVE_BOUND      = 0.05       # live value against n*VT*ln 7
+EMITTER_RATIO   = 7          # seven B units against one A unit
+EMISSION        = 1.018      # NF of npn13G2
+BOLTZMANN       = 1.380649e-23
+CHARGE          = 1.602176634e-19
+
+
+class StartupError(RuntimeError):
+    pass
+
+
+def load_columns(path, count):
+    record = readout.load_record(path)
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 * count:
+        raise StartupError(f"{path}: {table.shape[1]} columns, expected {2 * count}")
+    return record.time, [table[:, 2 * index + 1] for index in range(count)]
+
+
+def settle_time(time, vdd, ptat, live):
+    supply = float(vdd[-1])
+    reached = np.flatnonzero(vdd >= 0.9 * supply)
+    if reached.size == 0:
+        raise StartupError("the supply never reaches 90 % of its final value")
+    ramp_90 = time[reached[0]]
+
+    held = time <= HELD_UNTIL_S
+    outside = np.abs(ptat - live) > BAND * live
+    last_outside = time[held & outside]
+    if last_outside.size == 0:
+        return 0.0
+    return max(float(last_outside[-1] - ramp_90), 0.0)
+
+
+def live_expected(temp_c):
+    thermal = BOLTZMANN * (temp_c + 273.15) / CHARGE
+    return EMISSION * thermal * math.log(EMITTER_RATIO)
+
+
+def evaluate(folder, temp_c):
+    try:
+        first = readout.read_file(folder / "dcm.txt", skip_us=RESET_RELEASE_S * 1e6)
+    except readout.ReadoutError as error:
+        raise StartupError(f"no valid reading after reset is released: {error}")
+    error_c = first.reading_c - temp_c
+    if not abs(error_c) <= READING_BOUND_C:
+        raise StartupError(f"first reading after reset {first.reading_c:.3f} C is "
+                           f"{error_c:+.3f} C from {temp_c:g} C, outside "
+                           f"+-{READING_BOUND_C:g} C")
+
+    time, (vdd, ptat, _vgp, _kick, _dcm) = load_columns(folder / "startup.txt", 5)
+    live = readout.mean_over(time, ptat, first.start_s, first.stop_s)
+    expected = live_expected(temp_c)
+    if not abs(live / expected - 1) <= LIVE_BOUND:
+        raise StartupError(f"live value across R_PTAT {live * 1e3:.3f} mV is not within "
+                           f"{LIVE_BOUND:.0%} of n*VT*ln 7 = {expected * 1e3:.3f} mV")
+
+    settle = settle_time(time, vdd, ptat, live)
+    return [("settle_us", f"{settle * 1e6:.3f}"),
+            ("live_ptat_mv", f"{live * 1e3:.4f}"),
+            ("reading_c", f"{first.reading_c:.4f}"),
+            ("error_c", f"{error_c:.4f}"),
+            ("spread_c", f"{first.spread_c:.4f}")]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the start-up testbench.")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--temp", type=float, required=True, metavar="C")
+    args = parser.parse_args(argv)
+    try:
+        lines = evaluate(args.folder, args.temp)
+    except (StartupError, readout.ReadoutError, OSError, ValueError) as error:
+        print(f"startup_post: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(f"{name} = {value}" for name, value in lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
