@@ -134,9 +134,10 @@ its fix.
 ===============
 
 Two more cases were found by reading the plan and the specification after the
-first cut was built. Each was run against the first cut, and both held. The
-following table gives each with its failing case, its severity, its fix and
-the test or run that covers it.
+first cut was built. Each was run against the first cut: S2 held as stated,
+and S1 held in part, because the first cut's bench already refused a final
+value below 1 mV. The following table gives each with its failing case, its
+severity, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -151,10 +152,12 @@ the test or run that covers it.
      - The start-up figure measured settling against the value of I_PTAT at
        the end of the reset-held time. A loop that never leaves its
        zero-current state settles at once on its own leakage, and no figure
-       asked for the periods after reset. With the start-up pull-down cut in a
-       copy of the bias cell, the first cut's bench printed a passing
-       ``settle_us`` at slow_cold.
-     - blocks
+       asked for the periods after reset. The first cut's bench refused a
+       final value below 1 mV: with the start-up pull-down cut in a copy of
+       the bias cell it printed no ``settle_us`` at slow_cold, so the row
+       failed. A loop held at a partial current above 1 mV, or one that
+       started only after reset, would still have passed.
+     - costs margin
      - ``settle_us`` is measured against the live value: the mean voltage
        across R_PTAT over the first valid eight periods after reset is
        released. The bench fails unless those periods occur, read within
@@ -162,8 +165,10 @@ the test or run that covers it.
        n*VT*ln 7.
      - ``startup`` row, start-up bench with ``benches/startup_post.py`` at
        every corner, and ``tests/test_startup_post.py`` on a dead loop, a
-       late start and a stopped oscillator: covered. A planted fault that cuts
-       the start-up: later (``fault_circuit`` in ``signoff/pending``).
+       late start and a stopped oscillator: covered. With the start-up
+       pull-down cut as above, the new bench fails at slow_cold because no
+       period follows the release. A planted fault that cuts the start-up:
+       later (``fault_circuit`` in ``signoff/pending``).
    * - S2
      - The counter steps first on the third rising edge of trig after rst_n
        rises. Whole periods 1 and 2 run state 0 of the rising copy, and the
