@@ -49,6 +49,6 @@ let period = 14.45u*(@vsup[dc] - 1.3)*rc_corner^0.78*shape
 let stop = 11.7*period
 let period_us = period*1e6
 echo "predicted_period_us = $&period_us"
-tran 50n $&stop
+tran 100n $&stop
 wrdata dcm.txt v(dcm_out) i(vsup)
 .endc

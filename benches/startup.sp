@@ -62,7 +62,7 @@ let warm = $temp - 27
 let shape = 1 + 0.55m*(abs(warm) - warm) + 0.2m*(abs(warm) + warm)
 let period = 14.45u*(supply - 1.3)*rc_corner^0.78*shape
 let stop = 250u + 11.7*period
-tran 50n $&stop
+tran 100n $&stop
 wrdata startup.txt v(vdd) v(ptat) v(xdut.vgp) v(xdut.xbias.kick) v(dcm_out)
 wrdata dcm.txt v(dcm_out)
 
