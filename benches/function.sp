@@ -34,6 +34,8 @@ cload    dcm_out 0 200f   $ timer input and its routing
 .control
 set num_threads=1
 save v(dcm_out) i(vsup) v(xdut.ct)
++ v(st_r0) v(st_r1) v(st_r2) v(st_r3) v(st_r4) v(st_r5) v(st_r6) v(st_r7)
++ v(st_f0) v(st_f1) v(st_f2) v(st_f3) v(st_f4) v(st_f5) v(st_f6) v(st_f7)
 
 * The readout averages whole periods 3 to 10, so the run stops after the first
 * partial period (about 1.1 periods from the ramp below the window), ten whole
@@ -51,4 +53,6 @@ let period_us = period*1e6
 echo "predicted_period_us = $&period_us"
 tran 100n $&stop
 wrdata dcm.txt v(dcm_out) i(vsup)
+wrdata states.txt v(st_r0) v(st_r1) v(st_r2) v(st_r3) v(st_r4) v(st_r5) v(st_r6) v(st_r7)
++ v(st_f0) v(st_f1) v(st_f2) v(st_f3) v(st_f4) v(st_f5) v(st_f6) v(st_f7)
 .endc

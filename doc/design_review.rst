@@ -119,10 +119,11 @@ its fix.
      - A fixed stop time of 320 us holds fewer than nine edges once the period
        exceeds about 30 us.
      - cosmetic
-     - Stop time of ten periods predicted from the corner's temperature and
-       supply.
-     - Readout test that refuses seven periods, ``cycle_time`` row at every
-       corner: covered.
+     - Stop time set from the period estimated at the corner's temperature,
+       supply and R*C corner: the first partial period, ten whole periods
+       and a margin (see S2).
+     - Readout tests that refuse seven to nine periods, ``cycle_time`` row at
+       every corner: covered.
    * - R12
      - The +-0.8 C stretch row was judged at every corner, where the IS residual
        alone exceeds it.
@@ -163,8 +164,8 @@ severity, its fix and the test or run that covers it.
        released. The bench fails unless those periods occur, read within
        +-6 C of the temperature, and the live value lies within 5 % of
        n*VT*ln 7.
-     - ``startup`` row, start-up bench with ``benches/startup_post.py`` at
-       every corner, and ``tests/test_startup_post.py`` on a dead loop, a
+     - ``startup`` row and the project's ``startup_first_reading`` row,
+       start-up bench with ``benches/startup_post.py`` at every corner, and ``tests/test_startup_post.py`` on a dead loop, a
        late start and a stopped oscillator: covered. With the start-up
        pull-down cut as above, the new bench fails at slow_cold because no
        period follows the release. A planted fault that cuts the start-up:
@@ -185,6 +186,11 @@ severity, its fix and the test or run that covers it.
        the next eight, and refuses a record with fewer than ten. Every
        whole-sensor transient runs for the first partial period, ten whole
        periods and a margin. The README states the rule for the user.
-     - Readout tests on ten, nine, eight and seven periods and on twelve
-       unequal periods; the function, reading, supply and start-up benches at
-       every corner: covered.
+     - Rows ``dem_window_rising``, ``dem_window_falling_charge`` and
+       ``dem_window_falling_discharge`` of the project's configuration: the
+       function bench records the decoded state lines, and
+       ``benches/function_post.py`` counts the distinct states that the
+       averaged periods ran, 8 of 8 in each group at every corner. Readout
+       tests on ten, nine, eight and seven periods and on twelve unequal
+       periods, and tests of the count on periods 1 to 8 (7, 6 and 7 states)
+       and on a stuck counter: covered.

@@ -209,9 +209,52 @@ def startup():
     startup_record("startup_stopped", start_s=90e-6, oscillates=False)
 
 
+# ------------------------------------------------------------------------------
+#  Function records with the decoded state lines, as function.sp writes them
+# ------------------------------------------------------------------------------
+# Twelve periods from the release of reset. The rising copy steps at each rise
+# from the third on, and the falling copy loads it at each fall, as the
+# sequencer does. The stuck case holds state 4 of the rising copy at 3.
+
+STATE_DELAY_S = 2e-9
+
+
+def function_record(name, rising_states):
+    periods = np.full(12, PERIOD_S)
+    time, dcm, rises = waveform(np.full(12, 0.375), periods, 40, seed=7)
+    falls = rises[:-1] + 0.375 * periods
+    current = supply_current(time, dcm, 0.0)
+
+    def lines(edges, states):
+        index = np.searchsorted(edges + STATE_DELAY_S, time, side="right") - 1
+        value = np.where(index >= 0, np.asarray(states)[np.clip(index, 0, None)], 0)
+        return [np.where(value == line, HIGH_V, 0.0) for line in range(8)]
+
+    # rising copy after each rise; falling copy loads the rising one at a fall
+    falling_states = [rising_states[index] for index in range(len(falls))]
+    rising_lines = lines(rises, rising_states)
+    falling_lines = lines(falls, falling_states)
+
+    (HERE / name).mkdir(exist_ok=True)
+    write(f"{name}/dcm.txt", [time, dcm, time, current])
+    columns = []
+    for line in rising_lines + falling_lines:
+        columns += [time, line]
+    write(f"{name}/states.txt", columns)
+
+
+def function_states():
+    released = [0, 0] + [(step + 1) % 8 for step in range(11)]
+    function_record("function_released", released)
+    stuck = list(released)
+    stuck[5] = 3
+    function_record("function_stuck", stuck)
+
+
 if __name__ == "__main__":
     known_duty()
     unequal()
     period_count()
     garbled()
     startup()
+    function_states()

@@ -1,0 +1,85 @@
+# ------------------------------------------------------------------------------
+#  function_post.py    reading and DEM coverage of the function testbench
+# ------------------------------------------------------------------------------
+# Reads the records that function.sp writes in its run folder:
+#   dcm.txt     time, v(dcm_out), time, i(vsup)
+#   states.txt  time and v(st_r0) to v(st_r7), then v(st_f0) to v(st_f7), each
+#               vector after its own time column
+# and prints the figures of the readout (reading, error, spread, current and
+# the eight per-period readings) and three counts of the DEM states that the
+# averaged periods ran:
+#   dem_states_r            rising copy, sampled in the middle of each charge
+#   dem_states_f_charge     falling copy, sampled in the middle of each charge
+#   dem_states_f_discharge  falling copy, sampled in the middle of each discharge
+# Each count is the number of distinct states among the eight periods, where a
+# sample with other than exactly one line high counts as no state. A valid
+# average runs each of the eight states once in every group, so each count is
+# 8. It exits non-zero, printing no figure, when a record is missing or garbled.
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from piazza_therm import readout  # noqa: E402
+
+LINES = 8
+
+
+def load_states(path):
+    record = readout.load_record(path)
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 4 * LINES:
+        raise readout.ReadoutError(f"{path}: {table.shape[1]} columns, expected {4 * LINES}")
+    values = table[:, 1::2]
+    return record.time, values[:, :LINES], values[:, LINES:]
+
+
+def state_at(time, lines, when, threshold):
+    """The one-hot state at each time, or -1 where not exactly one line is high."""
+    high = np.stack([np.interp(when, time, lines[:, index]) > threshold
+                     for index in range(LINES)], axis=1)
+    one_hot = high.sum(axis=1) == 1
+    return np.where(one_hot, high.argmax(axis=1), -1)
+
+
+def distinct(states):
+    return int(np.unique(states[states >= 0]).size)
+
+
+def evaluate(folder, temp_c, discard=readout.DISCARDED):
+    result = readout.read_file(folder / "dcm.txt", current=True, discard=discard)
+    time, rising, falling = load_states(folder / "states.txt")
+    threshold = 0.5 * float(max(rising.max(), falling.max()))
+
+    rises = result.start_s + np.concatenate(([0.0], np.cumsum(result.t_high + result.t_low)[:-1]))
+    charge = rises + 0.5 * result.t_high
+    discharge = rises + result.t_high + 0.5 * result.t_low
+
+    lines = readout.figures(result, temp=temp_c, per_period=True)
+    lines += [f"dem_states_r = {distinct(state_at(time, rising, charge, threshold))}",
+              f"dem_states_f_charge = {distinct(state_at(time, falling, charge, threshold))}",
+              f"dem_states_f_discharge = {distinct(state_at(time, falling, discharge, threshold))}"]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the function testbench.")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--temp", type=float, required=True, metavar="C")
+    args = parser.parse_args(argv)
+    try:
+        lines = evaluate(args.folder, args.temp)
+    except (readout.ReadoutError, OSError, ValueError) as error:
+        print(f"function_post: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -55,7 +55,17 @@ rst_n goes to the sequencer alone.
 | st_r0 to st_r7, chop_r, st_f0 to st_f7, chop_f | input | vdd_core | decoded sequencer state |
 | rst_n | input | vdd_core | sequencer reset, asserted at once, released on trig |
 
-## 3 Results
+## 3 Reading the output
+
+Whole period 1 starts at the first rising edge of `dcm_out` after rst_n
+rises. The sequencer's counter is released on the second rising edge and first
+steps on the third, so whole periods 1 and 2 both run state 0. The first valid
+average is the one over whole periods 3 to 10, and periods 1 and 2 must be
+discarded. From then on any eight consecutive whole periods form a valid
+average. `python3 -m piazza_therm.readout FILE` follows this rule on an ngspice
+record of `dcm_out`, with `--skip-us` set to the time at which rst_n rises.
+
+## 4 Results
 
 All figures below come from the schematic (no layout is drawn yet), in the
 sign-off run `signoff run signoff/piazza_therm.toml` of this revision, at the
@@ -74,7 +84,8 @@ following table gives each row of the specification with its worst figure.
 | supply current at 3.3 V, 27 C (uA) | 80 | 69.1 | | | function |
 | eight-period cycle, longest of -40 / 27 / 125 C (us) | 500 | 249.4 | 242.8 | 242.6 | reading |
 | highest collector-emitter voltage of any npn13G2 (V) | 1.5 | 0.72 | 0.80 | 0.59 | startup |
-| start-up settling with reset held (us) | 100 | 12.4 | 23.0 | 7.1 | startup |
+| start-up settling with reset held, against the live value (us) | 100 | 12.3 | 23.0 | 7.0 | startup |
+| first reading after reset, whole periods 3 to 10 (C) | +-6 (bench) | +0.009 | -0.413 | +1.654 | startup |
 | per-period spread of the readings (C) | | 0.015 | 0.008 | 0.015 | function |
 
 The trimmed errors are drawn in `doc/accuracy.png`, which `doc/plot_accuracy.py`
@@ -85,7 +96,7 @@ row judges. The rows of the loop, model, logic and flow benches, the layouts and
 the planted faults are not built yet and stand in `signoff/pending`, with every
 other open item.
 
-## 4 Use
+## 5 Use
 
 The sensor is simulated at the typical corner, with the sequencer in the loop,
 by the following command. It prints the eight per-period readings
@@ -103,7 +114,7 @@ It builds the sequencer for d_cosim, runs the readout tests with pytest, runs
 `signoff run` whole on each configuration in `signoff/`, and prints the open
 list `signoff/pending`.
 
-## 5 Tools
+## 6 Tools
 
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). It runs the benches in `benches/` at the corners of
@@ -114,31 +125,35 @@ not a sign-off. The project also uses ngspice 45 with the IHP SG13G2 models
 under `$PDK_ROOT`, Verilator (through `ngspice vlnggen`), GNU make, and
 Python 3.11 with numpy, scipy, matplotlib and pytest, which `.ci/run` installs.
 
-## 6 Simulation time
+## 7 Simulation time
 
 A whole-sensor transient starts from a converged operating point and runs for
-eleven periods predicted from the corner's temperature and supply, at a 50 ns
-largest step. Halving the step and the relative tolerance (25 ns, 5e-5) moved
-the typical reading by 0.0004 C.
+the first partial period, ten whole periods and a margin: 11.7 periods of an
+estimate fitted to the first-cut periods at the three corners (within 3 % of
+each). Its largest step is 100 ns. Doubling it from 50 ns moved the typical
+reading by 0.0002 C, and halving it with the relative tolerance (25 ns, 5e-5)
+had moved it by 0.0004 C.
 
-The following table gives the time of each whole-sensor transient of the
-function bench. The first column is the user CPU time of `signoff sim` for the
-bench alone, the second the wall time of the same run inside the sign-off run,
-where eight cores are shared.
+The ngspice 45 build that CI runs takes about 5.5 times the CPU time of the
+build used while designing: 198.7 s against 36.4 s of analysis time for the
+first three periods of the typical function transient, with the same 13 108
+Newton iterations. The following table gives the user CPU time of
+`signoff sim` for the function bench alone, with the design build, and the
+estimate for the CI build.
 
-| Corner | signoff sim (CPU) | In the sign-off run (wall) | Budget |
+| Corner | Design build (CPU) | CI build (estimate) | Budget |
 |---|---|---|---|
-| typical | 185 s | 181 s | 180 s |
-| slow_cold | 128 s | 170 s | 300 s |
-| fast_hot | 152 s | 214 s | 300 s |
+| typical | 161 s (50 ns step: 178 s) | about 15 min | 180 s |
+| slow_cold | 128 s (50 ns step, eleven periods) | about 12 min | 300 s |
+| fast_hot | 152 s (50 ns step, eleven periods) | about 14 min | 300 s |
 
-The typical transient exceeds its budget by about 5 s (3 %). Most of its time
-goes to the few hundred nanoseconds after each trigger edge, when the sequencer
-lines, 18 level shifters and both loops settle at steps of about 10 ps. The
-start-up bench runs 250 us longer than the function bench and took 142 s of
-CPU at slow_cold.
+The typical transient now meets its budget with the design build, by 19 s;
+with the CI build no transient does. Most of the time goes to the few hundred
+nanoseconds after each trigger edge, when the sequencer lines, 18 level
+shifters and both loops settle at steps of about 10 ps. Each whole-sensor bench
+therefore has its own time-out in the sign-off configuration (45 minutes for
+function and supply, 75 for start-up, 100 for reading), against the 30
+minutes that a run is otherwise given.
 
-The whole sign-off run took 12 min 20 s of wall time and 84 CPU minutes on 8
-cores, against about 25 minutes planned. The CI run, with the build and the
-tests, took 582 s and 753 s in two clean-clone runs with an empty HOME, of
-which the sign-off run took 551 s and 723 s.
+The whole sign-off run took 13 min 23 s of wall time on 8 cores with the
+design build. DURATION_CI

@@ -2,13 +2,13 @@
 
 ## 1 Design
 
-The readout finds the edges of `dcm_out` at the threshold halfway between its low and high levels, interpolating linearly between samples. Each level is the median of the samples on its side of the mid-range, so overshoot and slow edges do not move it. A period runs from one rising edge to the next, and the last eight whole periods after the settling time are used. The mean supply current is integrated over exactly those eight periods and reported as -i(vsupply), because ngspice counts the current of a supply from vdd to ground as negative.
+The readout finds the edges of `dcm_out` at the threshold halfway between its low and high levels, interpolating linearly between samples. Each level is the median of the samples on its side of the mid-range, so overshoot and slow edges do not move it. A period runs from one rising edge to the next. After the skipped time the first two whole periods are discarded and the next eight are used, because the first valid average covers whole periods 3 to 10 after rst_n rises (see the readout window note); a record with fewer than ten whole periods is refused. The mean supply current is integrated over exactly those eight periods and reported as -i(vsupply), because ngspice counts the current of a supply from vdd to ground as negative.
 
 The record is the text that ngspice `wrdata FILE v(dcm_out) i(vsupply)` writes on this machine. It holds four columns per line (time, v(dcm_out), time, i(vsupply)) with no header. A line of vector names, as written under `set wr_vecnames`, is accepted as the first line only.
 
 ## 2 Test cases
 
-The synthetic records are written by the generator script in the test cases folder. Their edges are trapezoids whose ramp corners are sample points, so linear interpolation recovers the intended 50 % times exactly. One further record is written by ngspice from a pulse source, to hold the readout to the real column layout. The pytest suite ran with 25 tests passed and none marked as an expected failure.
+The synthetic records are written by the generator script in the test cases folder. Their edges are trapezoids whose ramp corners are sample points, so linear interpolation recovers the intended 50 % times exactly. One further record is written by ngspice from a pulse source, to hold the readout to the real column layout. When this note was last revised, the pytest suite of the readout ran with 39 tests passed and none marked as an expected failure.
 
 ## 3 Design failures on the way
 

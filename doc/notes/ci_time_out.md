@@ -1,0 +1,32 @@
+# Sign-off run failed in CI after 48 minutes
+
+## Symptom
+
+The CI run of the first whole-sensor revision ended SIGNOFF FAIL, with the
+spec group failed, after 2868 s. The same revision ended SIGNOFF OPEN in
+582 s and 753 s on clean clones here. The part of the CI output that was kept
+lists the open rows and the verdict only, so it does not name the row that
+failed.
+
+## Cause
+
+The ngspice 45 build that CI runs is not the build that sessions here run.
+With the same deck, the same options and the same 13 108 Newton iterations over
+4 452 time points (the first three periods of the function bench at typical),
+the CI build took 198.7 s of analysis time and the build used while designing
+36.4 s: 5.5 times as long, in device loading and in matrix factoring alike.
+One whole-sensor transient at typical therefore takes about 17 minutes in CI.
+The reading bench runs two transients one after the other (the untrimmed run,
+then the three trimmed runs side by side), about 34 minutes, and the start-up
+bench runs 250 us longer than the function bench, about 30 minutes. Both meet
+or pass the default time-out of 30 minutes for one run, and a run that times
+out fails. This is the likely cause; it was not confirmed from the CI log.
+
+## Fix
+
+Each whole-sensor bench has its own time-out in the sign-off configuration:
+45 minutes for function and supply, 75 for start-up and 100 for reading. The
+largest time step went from 50 ns to 100 ns, which cut the CPU time of the
+typical transient by about 10 % and moved its reading by 0.0002 C. The
+clean-clone CI run here was repeated with the CI build of ngspice (see the
+README for its duration).
