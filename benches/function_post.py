@@ -16,7 +16,6 @@
 # average runs each of the eight states once in every group, so each count is
 # 8. It exits non-zero, printing no figure, when a record is missing or garbled.
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -25,6 +24,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import post_main  # noqa: E402
 from piazza_therm import readout  # noqa: E402
 
 LINES = 8
@@ -68,17 +68,7 @@ def evaluate(folder, temp_c, discard=readout.DISCARDED):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of the function testbench.")
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("--temp", type=float, required=True, metavar="C")
-    args = parser.parse_args(argv)
-    try:
-        lines = evaluate(args.folder, args.temp)
-    except (readout.ReadoutError, OSError, ValueError) as error:
-        print(f"function_post: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return post_main.run(evaluate, "function_post", "Figures of the function testbench.", argv)
 
 
 if __name__ == "__main__":

@@ -17,7 +17,6 @@
 # equation). A loop that never starts therefore fails here instead of
 # settling on its leakage.
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -27,6 +26,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import post_main  # noqa: E402
 from piazza_therm import readout  # noqa: E402
 
 RESET_RELEASE_S = 250e-6     # rst_n rises in startup.sp
@@ -91,25 +91,15 @@ def evaluate(folder, temp_c):
                            f"{LIVE_BOUND:.0%} of n*VT*ln 7 = {expected * 1e3:.3f} mV")
 
     settle = settle_time(time, vdd, ptat, live)
-    return [("settle_us", f"{settle * 1e6:.3f}"),
-            ("live_ptat_mv", f"{live * 1e3:.4f}"),
-            ("reading_c", f"{first.reading_c:.4f}"),
-            ("error_c", f"{error_c:.4f}"),
-            ("spread_c", f"{first.spread_c:.4f}")]
+    return [f"settle_us = {settle * 1e6:.3f}",
+            f"live_ptat_mv = {live * 1e3:.4f}",
+            f"reading_c = {first.reading_c:.4f}",
+            f"error_c = {error_c:.4f}",
+            f"spread_c = {first.spread_c:.4f}"]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of the start-up testbench.")
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("--temp", type=float, required=True, metavar="C")
-    args = parser.parse_args(argv)
-    try:
-        lines = evaluate(args.folder, args.temp)
-    except (StartupError, readout.ReadoutError, OSError, ValueError) as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(f"{name} = {value}" for name, value in lines))
-    return 0
+    return post_main.run(evaluate, "startup_post", "Figures of the start-up testbench.", argv)
 
 
 if __name__ == "__main__":

@@ -85,7 +85,8 @@ following table gives each row of the specification with its worst figure.
 | eight-period cycle, longest of -40 / 27 / 125 C (us) | 500 | 249.4 | 242.8 | 242.6 | reading |
 | highest collector-emitter voltage of any npn13G2 (V) | 1.5 | 0.72 | 0.80 | 0.59 | startup |
 | start-up settling with reset held, against the live value (us) | 100 | 12.3 | 23.0 | 7.0 | startup |
-| first reading after reset, whole periods 3 to 10 (C) | +-6 (bench) | +0.009 | -0.413 | +1.654 | startup |
+| first reading after reset, whole periods 3 to 10 (C) | +-6 (own row) | +0.009 | -0.413 | +1.654 | startup |
+| distinct DEM states over the averaged periods: rising copy, falling copy in charge, in discharge | 8 (own rows) | 8, 8, 8 | 8, 8, 8 | 8, 8, 8 | function |
 | per-period spread of the readings (C) | | 0.015 | 0.008 | 0.015 | function |
 
 The trimmed errors are drawn in `doc/accuracy.png`, which `doc/plot_accuracy.py`
@@ -134,26 +135,29 @@ each). Its largest step is 100 ns. Doubling it from 50 ns moved the typical
 reading by 0.0002 C, and halving it with the relative tolerance (25 ns, 5e-5)
 had moved it by 0.0004 C.
 
-The ngspice 45 build that CI runs takes about 5.5 times the CPU time of the
-build used while designing: 198.7 s against 36.4 s of analysis time for the
-first three periods of the typical function transient, with the same 13 108
-Newton iterations. The following table gives the user CPU time of
-`signoff sim` for the function bench alone, with the design build, and the
-estimate for the CI build.
+The ngspice 45 build that CI runs is several times slower than the build used
+while designing. For the first three periods of the typical function transient,
+with the same 13 108 Newton iterations, it took 198.7 s of analysis time
+against 36.4 s (5.5 times). The following table gives the user CPU time of
+`signoff sim` for the function bench alone, with four such runs side by side
+on 8 cores.
 
-| Corner | Design build (CPU) | CI build (estimate) | Budget |
+| Corner | Design build (CPU) | CI build (CPU) | Budget |
 |---|---|---|---|
-| typical | 161 s (50 ns step: 178 s) | about 15 min | 180 s |
-| slow_cold | 128 s (50 ns step, eleven periods) | about 12 min | 300 s |
-| fast_hot | 152 s (50 ns step, eleven periods) | about 14 min | 300 s |
+| typical | 183 s | 689 s | 180 s |
+| slow_cold | 188 s | not run alone | 300 s |
+| fast_hot | 190 s | not run alone | 300 s |
 
-The typical transient now meets its budget with the design build, by 19 s;
-with the CI build no transient does. Most of the time goes to the few hundred
+With the design build the typical transient exceeds its budget by 3 s (2 %);
+a deck that differed only in its stop time (350 us against 338 us) took 161 s
+with one other run beside it, so the figure moves by about 10 % with the load
+of the machine. With the CI build no
+transient meets its budget. Most of the time goes to the few hundred
 nanoseconds after each trigger edge, when the sequencer lines, 18 level
 shifters and both loops settle at steps of about 10 ps. Each whole-sensor bench
 therefore has its own time-out in the sign-off configuration (45 minutes for
 function and supply, 75 for start-up, 100 for reading), against the 30
 minutes that a run is otherwise given.
 
-The whole sign-off run took 13 min 23 s of wall time on 8 cores with the
+The whole sign-off run took 13 min 37 s of wall time on 8 cores with the
 design build. DURATION_CI

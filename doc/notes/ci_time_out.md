@@ -15,12 +15,15 @@ With the same deck, the same options and the same 13 108 Newton iterations over
 4 452 time points (the first three periods of the function bench at typical),
 the CI build took 198.7 s of analysis time and the build used while designing
 36.4 s: 5.5 times as long, in device loading and in matrix factoring alike.
-One whole-sensor transient at typical therefore takes about 17 minutes in CI.
-The reading bench runs two transients one after the other (the untrimmed run,
-then the three trimmed runs side by side), about 34 minutes, and the start-up
-bench runs 250 us longer than the function bench, about 30 minutes. Both meet
-or pass the default time-out of 30 minutes for one run, and a run that times
-out fails. This is the likely cause; it was not confirmed from the CI log.
+The whole typical function transient took 689 s of CPU time with the CI build
+(964 s of wall time) and 183 s with the design build, each with three other
+runs beside it. In the CI run every core is busy, so one whole-sensor
+transient there takes 12 to 17 minutes. The reading bench runs two transients
+one after the other (the untrimmed run, then the three trimmed runs side by
+side), and the start-up bench runs 250 us longer than the function bench, so
+both come near or pass the default time-out of 30 minutes for one run, and a
+run that times out fails. This is the likely cause; it was not confirmed from
+the CI log.
 
 ## Fix
 
