@@ -151,13 +151,17 @@ on 8 cores.
 With the design build the typical transient exceeds its budget by 3 s (2 %);
 a deck that differed only in its stop time (350 us against 338 us) took 161 s
 with one other run beside it, so the figure moves by about 10 % with the load
-of the machine. With the CI build no
-transient meets its budget. Most of the time goes to the few hundred
-nanoseconds after each trigger edge, when the sequencer lines, 18 level
-shifters and both loops settle at steps of about 10 ps. Each whole-sensor bench
-therefore has its own time-out in the sign-off configuration (45 minutes for
-function and supply, 75 for start-up, 100 for reading), against the 30
-minutes that a run is otherwise given.
+of the machine. With the CI build no transient meets its budget. Most of the
+time goes to the few hundred nanoseconds after each trigger edge, when the
+sequencer lines, 18 level shifters and both loops settle at steps of about
+10 ps. Each whole-sensor bench therefore has its own time-out in the sign-off
+configuration (90 minutes for function and supply, 150 for start-up, 180 for
+reading), against the 30 minutes that a run is otherwise given.
 
 The whole sign-off run took 13 min 37 s of wall time on 8 cores with the
-design build. DURATION_CI
+design build. A clean-clone CI run with an empty HOME and the CI build of
+ngspice took 2481 s (41 min) on 8 cores, of which the sign-off run took
+2454 s, and ended SIGNOFF OPEN with the same figures. Its longest runs took
+10 minutes (function), 19 (supply, two transients side by side), 21
+(start-up) and 30 (reading, two transients in series), because the command
+benches start more ngspice processes than there are cores.

@@ -28,8 +28,10 @@ the CI log.
 ## Fix
 
 Each whole-sensor bench has its own time-out in the sign-off configuration:
-45 minutes for function and supply, 75 for start-up and 100 for reading. The
+90 minutes for function and supply, 150 for start-up and 180 for reading.
+A clean-clone run here with the CI build on 8 cores then ended SIGNOFF OPEN in
+2481 s; its reading runs took 1777 s to 1820 s each, just over the former
+30-minute time-out, and its start-up runs up to 1250 s. Each time-out is at
+least four times the longest run of its bench seen there. The
 largest time step went from 50 ns to 100 ns, which cut the CPU time of the
-typical transient by about 10 % and moved its reading by 0.0002 C. The
-clean-clone CI run here was repeated with the CI build of ngspice (see the
-README for its duration).
+typical transient by about 10 % and moved its reading by 0.0002 C.
