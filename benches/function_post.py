@@ -30,15 +30,6 @@ from piazza_therm import readout  # noqa: E402
 LINES = 8
 
 
-def load_states(path):
-    record = readout.load_record(path)
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 4 * LINES:
-        raise readout.ReadoutError(f"{path}: {table.shape[1]} columns, expected {4 * LINES}")
-    values = table[:, 1::2]
-    return record.time, values[:, :LINES], values[:, LINES:]
-
-
 def state_at(time, lines, when, threshold):
     """The one-hot state at each time, or -1 where not exactly one line is high."""
     high = np.stack([np.interp(when, time, lines[:, index]) > threshold
@@ -53,12 +44,12 @@ def distinct(states):
 
 def evaluate(folder, temp_c, discard=readout.DISCARDED):
     result = readout.read_file(folder / "dcm.txt", current=True, discard=discard)
-    time, rising, falling = load_states(folder / "states.txt")
-    threshold = 0.5 * float(max(rising.max(), falling.max()))
+    time, lines = readout.load_table(folder / "states.txt", 2 * LINES)
+    rising, falling = lines[:, :LINES], lines[:, LINES:]
+    threshold = 0.5 * float(lines.max())
 
-    rises = result.start_s + np.concatenate(([0.0], np.cumsum(result.t_high + result.t_low)[:-1]))
-    charge = rises + 0.5 * result.t_high
-    discharge = rises + result.t_high + 0.5 * result.t_low
+    charge = 0.5 * (result.rises[:-1] + result.falls)
+    discharge = 0.5 * (result.falls + result.rises[1:])
 
     lines = readout.figures(result, temp=temp_c, per_period=True)
     lines += [f"dem_states_r = {distinct(state_at(time, rising, charge, threshold))}",

@@ -44,14 +44,6 @@ class StartupError(RuntimeError):
     pass
 
 
-def load_columns(path, count):
-    record = readout.load_record(path)
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 2 * count:
-        raise StartupError(f"{path}: {table.shape[1]} columns, expected {2 * count}")
-    return record.time, [table[:, 2 * index + 1] for index in range(count)]
-
-
 def settle_time(time, vdd, ptat, live):
     supply = float(vdd[-1])
     reached = np.flatnonzero(vdd >= 0.9 * supply)
@@ -83,8 +75,9 @@ def evaluate(folder, temp_c):
                            f"{error_c:+.3f} C from {temp_c:g} C, outside "
                            f"+-{READING_BOUND_C:g} C")
 
-    time, (vdd, ptat, _vgp, _kick, _dcm) = load_columns(folder / "startup.txt", 5)
-    live = readout.mean_over(time, ptat, first.start_s, first.stop_s)
+    time, table = readout.load_table(folder / "startup.txt", 5)
+    vdd, ptat = table[:, 0], table[:, 1]
+    live = readout.mean_over(time, ptat, first.rises[0], first.rises[-1])
     expected = live_expected(temp_c)
     if not abs(live / expected - 1) <= LIVE_BOUND:
         raise StartupError(f"live value across R_PTAT {live * 1e3:.3f} mV is not within "

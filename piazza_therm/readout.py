@@ -45,8 +45,8 @@ class Readout:
     cycle_us:  float
     idd_ua:    float | None
     threshold: float
-    start_s:   float
-    stop_s:    float
+    rises:     np.ndarray   # the nine rising edges that bound the averaged periods
+    falls:     np.ndarray   # the falling edge inside each averaged period
 
 
 def reading_from_duty(duty):
@@ -65,7 +65,9 @@ def _is_number(token):
     return True
 
 
-def parse_record(text, current=False):
+def parse_table(text):
+    """The time column and the vector columns of an ngspice wrdata record,
+    checked: pairs of scale and vector columns, numbers only, one scale."""
     rows = []
     width = None
     for number, line in enumerate(text.splitlines(), start=1):
@@ -97,8 +99,6 @@ def parse_record(text, current=False):
         raise ReadoutError("record holds fewer than two samples")
     table = np.array(rows)
 
-    if current and width < 4:
-        raise ReadoutError("no current column in the record")
     for column in range(2, width, 2):
         if not np.array_equal(table[:, column], table[:, 0]):
             raise ReadoutError(f"scale column {column + 1} differs from the "
@@ -112,17 +112,35 @@ def parse_record(text, current=False):
         line = int(np.argmax(steps < 0)) + 2
         raise ReadoutError(f"time goes back at sample {line}")
 
-    return Record(time=time, voltage=table[:, 1],
-                  current=table[:, 3] if current else None)
+    return time, table[:, 1::2]
+
+
+def parse_record(text, current=False):
+    time, vectors = parse_table(text)
+    if current and vectors.shape[1] < 2:
+        raise ReadoutError("no current column in the record")
+    return Record(time=time, voltage=vectors[:, 0],
+                  current=vectors[:, 1] if current else None)
+
+
+def _read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise ReadoutError(f"cannot read {path}: {error.strerror}")
 
 
 def load_record(path, current=False):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ReadoutError(f"cannot read {path}: {error.strerror}")
-    return parse_record(text, current=current)
+    return parse_record(_read_text(path), current=current)
+
+
+def load_table(path, vectors):
+    """The time column and exactly this many vector columns of a record."""
+    time, table = parse_table(_read_text(path))
+    if table.shape[1] != vectors:
+        raise ReadoutError(f"{path}: {table.shape[1]} vectors, expected {vectors}")
+    return time, table
 
 
 # ------------------------------------------------------------------------------
@@ -207,7 +225,7 @@ def measure(record, skip=0.0, periods=PERIODS, discard=DISCARDED):
                    spread_c=float(readings.max() - readings.min()),
                    period_us=cycle / periods * 1e6, cycle_us=cycle * 1e6,
                    idd_ua=idd_ua, threshold=threshold,
-                   start_s=float(rises[0]), stop_s=float(rises[-1]))
+                   rises=rises, falls=falls)
 
 
 def read_file(path, current=False, skip_us=0.0, periods=PERIODS,
@@ -254,9 +272,6 @@ def main(argv=None):
                         help="whole periods discarded after the skipped time "
                              f"(default {DISCARDED}: the first valid average "
                              "covers whole periods 3 to 10 after reset)")
-    parser.add_argument("--within", type=float, metavar="C",
-                        help="with --temp, exit non-zero when the reading is "
-                             "further than this from the temperature")
     parser.add_argument("--periods", action="store_true",
                         help="also print the eight per-period readings")
     args = parser.parse_args(argv)
@@ -264,21 +279,11 @@ def main(argv=None):
     try:
         if args.discard < 0:
             raise ReadoutError("--discard must not be negative")
-        if args.within is not None and args.temp is None:
-            raise ReadoutError("--within needs --temp")
         readout = read_file(args.file, current=args.current,
                             skip_us=args.skip_us, discard=args.discard)
     except ReadoutError as error:
         print(f"readout: {args.file}: {error}", file=sys.stderr)
         return 1
-
-    if args.within is not None:
-        error = readout.reading_c - args.temp
-        if not abs(error) <= args.within:
-            print(f"readout: {args.file}: reading {readout.reading_c:.3f} C "
-                  f"is {error:+.3f} C from {args.temp:g} C, outside "
-                  f"+-{args.within:g} C", file=sys.stderr)
-            return 1
 
     print("\n".join(figures(readout, temp=args.temp,
                             per_period=args.periods)))

@@ -189,30 +189,6 @@ def test_cli_figures():
     assert "reading_c_9" not in figures
 
 
-@pytest.mark.parametrize("temp, within, passes", [(46.5, 1.0, True),
-                                                  (48.5, 1.0, False),
-                                                  (45.5, 1.0, False),
-                                                  (45.5, 3.0, True),
-                                                  (50.5, 3.0, False)])
-def test_cli_within(temp, within, passes):
-    # The record reads 47.0 C: errors of both signs on either side of the bound
-    done = run_cli(str(CASES / "known_duty.txt"), "--temp", str(temp),
-                   "--within", str(within))
-    if passes:
-        assert done.returncode == 0, done.stderr
-        assert parse_figures(done.stdout)["reading_c"] == pytest.approx(47.0, abs=1e-3)
-    else:
-        assert done.returncode != 0
-        assert done.stdout == ""
-        assert "outside" in done.stderr
-
-
-def test_cli_within_needs_temp():
-    done = run_cli(str(CASES / "known_duty.txt"), "--within", "6")
-    assert done.returncode != 0
-    assert done.stdout == ""
-
-
 def test_cli_no_error_without_temp():
     done = run_cli(str(CASES / "known_duty.txt"))
     assert done.returncode == 0, done.stderr

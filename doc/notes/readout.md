@@ -8,7 +8,7 @@ The record is the text that ngspice `wrdata FILE v(dcm_out) i(vsupply)` writes o
 
 ## 2 Test cases
 
-The synthetic records are written by the generator script in the test cases folder. Their edges are trapezoids whose ramp corners are sample points, so linear interpolation recovers the intended 50 % times exactly. One further record is written by ngspice from a pulse source, to hold the readout to the real column layout. When this note was last revised, the pytest suite of the readout ran with 39 tests passed and none marked as an expected failure.
+The synthetic records are written by the generator script in the test cases folder. Their edges are trapezoids whose ramp corners are sample points, so linear interpolation recovers the intended 50 % times exactly. One further record is written by ngspice from a pulse source, to hold the readout to the real column layout. When this note was last revised, the pytest suite of the readout ran with 33 tests passed and none marked as an expected failure.
 
 ## 3 Design failures on the way
 
