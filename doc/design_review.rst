@@ -155,8 +155,8 @@ severity, its fix and the test or run that covers it.
        zero-current state settles at once on its own leakage, and no figure
        asked for the periods after reset. The first cut's bench refused a
        final value below 1 mV: with the start-up pull-down cut in a copy of
-       the bias cell it printed no ``settle_us`` at slow_cold, so the row
-       failed. A loop held at a partial current above 1 mV, or one that
+       the bias cell it printed no ``settle_us`` at slow_cold (``signoff sim``
+       of the start-up bench, schematic), so the row failed. A loop held at a partial current above 1 mV, or one that
        started only after reset, would still have passed.
      - costs margin
      - ``settle_us`` is measured against the live value: the mean voltage
@@ -176,7 +176,8 @@ severity, its fix and the test or run that covers it.
        charge phase of period 2 still uses state 0 of the falling copy. An
        average over periods 1 to 8 or 2 to 9 counts a state twice and misses
        another. The first cut's readout took the last eight periods of each
-       record, which at slow_cold held only 8 or 9 whole periods: the
+       record, which at slow_cold held only 8 or 9 whole periods in the first
+       cut's last sign-off run (schematic): the
        function bench averaged periods 2 to 9 and the trimmed 125 C run of
        the reading bench periods 1 to 8.
      - costs margin
@@ -190,7 +191,8 @@ severity, its fix and the test or run that covers it.
        ``dem_window_falling_discharge`` of the project's configuration: the
        function bench records the decoded state lines, and
        ``benches/function_post.py`` counts the distinct states that the
-       averaged periods ran, 8 of 8 in each group at every corner. Readout
+       averaged periods ran, 8 of 8 in each group at every corner in the
+       sign-off run of this revision (schematic). Readout
        tests on ten, nine, eight and seven periods and on twelve unequal
        periods, and tests of the count on periods 1 to 8 (7, 6 and 7 states)
        and on a stuck counter: covered.

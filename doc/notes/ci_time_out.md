@@ -13,9 +13,11 @@ failed.
 The ngspice 45 build that CI runs is not the build that sessions here run.
 With the same deck, the same options and the same 13 108 Newton iterations over
 4 452 time points (the first three periods of the function bench at typical),
-the CI build took 198.7 s of analysis time and the build used while designing
+the CI build took 198.7 s of analysis time (schematic, a hand-run copy of the
+function bench's deck) and the build used while designing
 36.4 s: 5.5 times as long, in device loading and in matrix factoring alike.
-The whole typical function transient took 689 s of CPU time with the CI build
+The whole typical function transient (`signoff sim` of the function bench,
+schematic) took 689 s of CPU time with the CI build
 (964 s of wall time) and 183 s with the design build, each with three other
 runs beside it. In the CI run every core is busy, so one whole-sensor
 transient there takes 12 to 17 minutes. The reading bench runs two transients

@@ -4,7 +4,8 @@
 
 A second review of the plan pointed out that the first eight periods after
 reset repeat one DEM state and miss another. The first cut's records showed
-it: at slow_cold the function bench's record held nine whole periods, so the
+it: in the last sign-off run of the first cut (schematic), at slow_cold the
+function bench's record held nine whole periods, so the
 readout's last eight were periods 2 to 9, and the trimmed 125 C run of the
 reading bench held eight, so it averaged periods 1 to 8. No row failed,
 because the corner runs have no mismatch for DEM to cancel.
