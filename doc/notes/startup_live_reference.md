@@ -22,6 +22,6 @@ transient's own operating point.
 The live value is taken from the same transient instead: the mean voltage
 across R_PTAT over the first valid eight periods after reset is released,
 while the sensor runs. It is checked against n*VT*ln 7 within 5 %, and the
-bench fails when those periods do not occur. In the sign-off run the held
+bench fails when those periods do not occur. The held
 state-0 value lay 0.08 % to 0.31 % from this mean at the three corners, well
-inside the 1 % band.
+inside the 1 % band (records of the first cut's last sign-off run, schematic).
