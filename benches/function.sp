@@ -3,6 +3,7 @@ function of the whole sensor, sequencer in the loop, mid trim code
 *  function.sp    whole sensor at the corner, eight-period reading
 * ------------------------------------------------------------------------------
 
+.include $ROOT/cells/sensor.spice
 .include $ROOT/cells/piazza_therm.spice
 .include $ROOT/benches/sequencer.inc
 .include $ROOT/benches/stimulus.inc

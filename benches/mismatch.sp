@@ -8,26 +8,17 @@ mismatch of the sensor over the eight DEM states, DC
 * Every phase is an operating point of its own, chosen by the phase parameter.
 
 * ------------------------------------------------------------------------------
-*  Sensor current path, as in the top netlist
+*  Sensor, trim code 32
 * ------------------------------------------------------------------------------
-xcore   core_c0 core_c1 core_c2 core_c3 core_c4 core_c5 core_c6 core_c7
-+       core_b0 core_b1 core_b2 core_b3 core_b4 core_b5 core_b6 core_b7 vbe3 0  bjt_core
-xswitch core_c0 core_c1 core_c2 core_c3 core_c4 core_c5 core_c6 core_c7
-+       core_b0 core_b1 core_b2 core_b3 core_b4 core_b5 core_b6 core_b7 line_a line_b
-+       hr0 hr1 hr2 hr3 hr4 hr5 hr6 hr7
-+       hr_b0 hr_b1 hr_b2 hr_b3 hr_b4 hr_b5 hr_b6 hr_b7 0  core_switch
-xres    node_bp line_b rbe_top tap6 tap5 tap4 tap3 tap2 tap1 0  resistors
-xtrim   tap6 tap5 tap4 tap3 tap2 tap1 0 vdd vdd vdd vdd vdd 0  trim_switch   $ code 32
-xbias   vgp vcp vcn ib1 ib2 vbe3 vdd 0  bias
-xop1    node_bp line_a vgp chr chr_b ib1 vdd 0  opamp
-xop2    rbe_top vbe3 vgc chf chf_b ib2 vdd 0  opamp
-xcc1    vdd vgp  cap_cmim w=81.6u l=81.6u
-xcc2    vdd vgc  cap_cmim w=115u l=115u
-xsa     vgp vgc vgn vcp vcn line_a node_bp rbe_top ct park trig trig_b
-+       hr0 hr1 hr2 hr3 hr4 hr5 hr6 hr7
-+       hr_b0 hr_b1 hr_b2 hr_b3 hr_b4 hr_b5 hr_b6 hr_b7
-+       hf0 hf1 hf2 hf3 hf4 hf5 hf6 hf7
-+       hf_b0 hf_b1 hf_b2 hf_b3 hf_b4 hf_b5 hf_b6 hf_b7 vdd 0  source_array
+.include $ROOT/cells/sensor.spice
+
+xs      vdd 0 ct park trig trig_b
++       hr0 hr1 hr2 hr3 hr4 hr5 hr6 hr7 hr_b0 hr_b1 hr_b2 hr_b3 hr_b4 hr_b5 hr_b6 hr_b7
++       chr chr_b
++       hf0 hf1 hf2 hf3 hf4 hf5 hf6 hf7 hf_b0 hf_b1 hf_b2 hf_b3 hf_b4 hf_b5 hf_b6 hf_b7
++       chf chf_b
++       vdd vdd vdd vdd vdd 0
++       vgp vgp vgc vgc  sensor
 
 * ------------------------------------------------------------------------------
 *  Held nodes and state lines
@@ -106,78 +97,78 @@ vsfb7    hf_b7 0   {vdd*(abs(state_f - 7) > 0.5)}
 .func c_dump(j)          {j == 0 ? 0.127 : j == 1 ? 1.704 : 1.46}
 
 .nodeset
-+ v(core_c0)={collector(position_r(0))}     v(core_c1)={collector(position_r(1))}
-+ v(core_c2)={collector(position_r(2))}     v(core_c3)={collector(position_r(3))}
-+ v(core_c4)={collector(position_r(4))}     v(core_c5)={collector(position_r(5))}
-+ v(core_c6)={collector(position_r(6))}     v(core_c7)={collector(position_r(7))}
-+ v(core_b0)={base(position_r(0))}          v(core_b1)={base(position_r(1))}
-+ v(core_b2)={base(position_r(2))}          v(core_b3)={base(position_r(3))}
-+ v(core_b4)={base(position_r(4))}          v(core_b5)={base(position_r(5))}
-+ v(core_b6)={base(position_r(6))}          v(core_b7)={base(position_r(7))}
-+ v(xsa.p0)={p_drain(position_r(0))}        v(xsa.p1)={p_drain(position_r(1))}
-+ v(xsa.p2)={p_drain(position_r(2))}        v(xsa.p3)={p_drain(position_r(3))}
-+ v(xsa.p4)={p_drain(position_r(4))}        v(xsa.p5)={p_drain(position_r(5))}
-+ v(xsa.p6)={p_drain(position_r(6))}        v(xsa.p7)={p_drain(position_r(7))}
-+ v(xsa.pd0a)={p_dump_a(position_r(0))}     v(xsa.pd1a)={p_dump_a(position_r(1))}
-+ v(xsa.pd2a)={p_dump_a(position_r(2))}     v(xsa.pd3a)={p_dump_a(position_r(3))}
-+ v(xsa.pd4a)={p_dump_a(position_r(4))}     v(xsa.pd5a)={p_dump_a(position_r(5))}
-+ v(xsa.pd6a)={p_dump_a(position_r(6))}     v(xsa.pd7a)={p_dump_a(position_r(7))}
-+ v(xsa.pd0b)={p_dump_b(position_r(0))}     v(xsa.pd1b)={p_dump_b(position_r(1))}
-+ v(xsa.pd2b)={p_dump_b(position_r(2))}     v(xsa.pd3b)={p_dump_b(position_r(3))}
-+ v(xsa.pd4b)={p_dump_b(position_r(4))}     v(xsa.pd5b)={p_dump_b(position_r(5))}
-+ v(xsa.pd6b)={p_dump_b(position_r(6))}     v(xsa.pd7b)={p_dump_b(position_r(7))}
-+ v(xsa.n0)={n_drain(position_r(0))}        v(xsa.n1)={n_drain(position_r(1))}
-+ v(xsa.n2)={n_drain(position_r(2))}        v(xsa.n3)={n_drain(position_r(3))}
-+ v(xsa.n4)={n_drain(position_r(4))}        v(xsa.n5)={n_drain(position_r(5))}
-+ v(xsa.n6)={n_drain(position_r(6))}        v(xsa.n7)={n_drain(position_r(7))}
-+ v(xsa.nc0)={n_cascode(position_r(0))}     v(xsa.nc1)={n_cascode(position_r(1))}
-+ v(xsa.nc2)={n_cascode(position_r(2))}     v(xsa.nc3)={n_cascode(position_r(3))}
-+ v(xsa.nc4)={n_cascode(position_r(4))}     v(xsa.nc5)={n_cascode(position_r(5))}
-+ v(xsa.nc6)={n_cascode(position_r(6))}     v(xsa.nc7)={n_cascode(position_r(7))}
-+ v(xsa.nv0)={n_dump(position_r(0))}        v(xsa.nv1)={n_dump(position_r(1))}
-+ v(xsa.nv2)={n_dump(position_r(2))}        v(xsa.nv3)={n_dump(position_r(3))}
-+ v(xsa.nv4)={n_dump(position_r(4))}        v(xsa.nv5)={n_dump(position_r(5))}
-+ v(xsa.nv6)={n_dump(position_r(6))}        v(xsa.nv7)={n_dump(position_r(7))}
-+ v(xsa.c0)={c_drain(position_f(0))}        v(xsa.c1)={c_drain(position_f(1))}
-+ v(xsa.c2)={c_drain(position_f(2))}        v(xsa.c3)={c_drain(position_f(3))}
-+ v(xsa.c4)={c_drain(position_f(4))}        v(xsa.c5)={c_drain(position_f(5))}
-+ v(xsa.c6)={c_drain(position_f(6))}        v(xsa.c7)={c_drain(position_f(7))}
-+ v(xsa.cd0)={c_dump(position_f(0))}        v(xsa.cd1)={c_dump(position_f(1))}
-+ v(xsa.cd2)={c_dump(position_f(2))}        v(xsa.cd3)={c_dump(position_f(3))}
-+ v(xsa.cd4)={c_dump(position_f(4))}        v(xsa.cd5)={c_dump(position_f(5))}
-+ v(xsa.cd6)={c_dump(position_f(6))}        v(xsa.cd7)={c_dump(position_f(7))}
++ v(xs.core_c0)={collector(position_r(0))}     v(xs.core_c1)={collector(position_r(1))}
++ v(xs.core_c2)={collector(position_r(2))}     v(xs.core_c3)={collector(position_r(3))}
++ v(xs.core_c4)={collector(position_r(4))}     v(xs.core_c5)={collector(position_r(5))}
++ v(xs.core_c6)={collector(position_r(6))}     v(xs.core_c7)={collector(position_r(7))}
++ v(xs.core_b0)={base(position_r(0))}          v(xs.core_b1)={base(position_r(1))}
++ v(xs.core_b2)={base(position_r(2))}          v(xs.core_b3)={base(position_r(3))}
++ v(xs.core_b4)={base(position_r(4))}          v(xs.core_b5)={base(position_r(5))}
++ v(xs.core_b6)={base(position_r(6))}          v(xs.core_b7)={base(position_r(7))}
++ v(xs.xsa.p0)={p_drain(position_r(0))}        v(xs.xsa.p1)={p_drain(position_r(1))}
++ v(xs.xsa.p2)={p_drain(position_r(2))}        v(xs.xsa.p3)={p_drain(position_r(3))}
++ v(xs.xsa.p4)={p_drain(position_r(4))}        v(xs.xsa.p5)={p_drain(position_r(5))}
++ v(xs.xsa.p6)={p_drain(position_r(6))}        v(xs.xsa.p7)={p_drain(position_r(7))}
++ v(xs.xsa.pd0a)={p_dump_a(position_r(0))}     v(xs.xsa.pd1a)={p_dump_a(position_r(1))}
++ v(xs.xsa.pd2a)={p_dump_a(position_r(2))}     v(xs.xsa.pd3a)={p_dump_a(position_r(3))}
++ v(xs.xsa.pd4a)={p_dump_a(position_r(4))}     v(xs.xsa.pd5a)={p_dump_a(position_r(5))}
++ v(xs.xsa.pd6a)={p_dump_a(position_r(6))}     v(xs.xsa.pd7a)={p_dump_a(position_r(7))}
++ v(xs.xsa.pd0b)={p_dump_b(position_r(0))}     v(xs.xsa.pd1b)={p_dump_b(position_r(1))}
++ v(xs.xsa.pd2b)={p_dump_b(position_r(2))}     v(xs.xsa.pd3b)={p_dump_b(position_r(3))}
++ v(xs.xsa.pd4b)={p_dump_b(position_r(4))}     v(xs.xsa.pd5b)={p_dump_b(position_r(5))}
++ v(xs.xsa.pd6b)={p_dump_b(position_r(6))}     v(xs.xsa.pd7b)={p_dump_b(position_r(7))}
++ v(xs.xsa.n0)={n_drain(position_r(0))}        v(xs.xsa.n1)={n_drain(position_r(1))}
++ v(xs.xsa.n2)={n_drain(position_r(2))}        v(xs.xsa.n3)={n_drain(position_r(3))}
++ v(xs.xsa.n4)={n_drain(position_r(4))}        v(xs.xsa.n5)={n_drain(position_r(5))}
++ v(xs.xsa.n6)={n_drain(position_r(6))}        v(xs.xsa.n7)={n_drain(position_r(7))}
++ v(xs.xsa.nc0)={n_cascode(position_r(0))}     v(xs.xsa.nc1)={n_cascode(position_r(1))}
++ v(xs.xsa.nc2)={n_cascode(position_r(2))}     v(xs.xsa.nc3)={n_cascode(position_r(3))}
++ v(xs.xsa.nc4)={n_cascode(position_r(4))}     v(xs.xsa.nc5)={n_cascode(position_r(5))}
++ v(xs.xsa.nc6)={n_cascode(position_r(6))}     v(xs.xsa.nc7)={n_cascode(position_r(7))}
++ v(xs.xsa.nv0)={n_dump(position_r(0))}        v(xs.xsa.nv1)={n_dump(position_r(1))}
++ v(xs.xsa.nv2)={n_dump(position_r(2))}        v(xs.xsa.nv3)={n_dump(position_r(3))}
++ v(xs.xsa.nv4)={n_dump(position_r(4))}        v(xs.xsa.nv5)={n_dump(position_r(5))}
++ v(xs.xsa.nv6)={n_dump(position_r(6))}        v(xs.xsa.nv7)={n_dump(position_r(7))}
++ v(xs.xsa.c0)={c_drain(position_f(0))}        v(xs.xsa.c1)={c_drain(position_f(1))}
++ v(xs.xsa.c2)={c_drain(position_f(2))}        v(xs.xsa.c3)={c_drain(position_f(3))}
++ v(xs.xsa.c4)={c_drain(position_f(4))}        v(xs.xsa.c5)={c_drain(position_f(5))}
++ v(xs.xsa.c6)={c_drain(position_f(6))}        v(xs.xsa.c7)={c_drain(position_f(7))}
++ v(xs.xsa.cd0)={c_dump(position_f(0))}        v(xs.xsa.cd1)={c_dump(position_f(1))}
++ v(xs.xsa.cd2)={c_dump(position_f(2))}        v(xs.xsa.cd3)={c_dump(position_f(3))}
++ v(xs.xsa.cd4)={c_dump(position_f(4))}        v(xs.xsa.cd5)={c_dump(position_f(5))}
++ v(xs.xsa.cd6)={c_dump(position_f(6))}        v(xs.xsa.cd7)={c_dump(position_f(7))}
 
 * loops
 .nodeset
-+ v(vgp)=2.469      v(vgc)=2.329      v(vcp)=2.045      v(vcn)=1.025
-+ v(vgn)=0.651      v(line_a)=0.666   v(line_b)=0.614   v(node_bp)=0.666
-+ v(vbe3)=0.688     v(rbe_top)=0.688  v(ib1)=0.908      v(ib2)=0.728
++ v(vgp)=2.469      v(vgc)=2.329      v(xs.vcp)=2.045      v(xs.vcn)=1.025
++ v(xs.vgn)=0.651      v(xs.line_a)=0.666   v(xs.line_b)=0.614   v(xs.node_bp)=0.666
++ v(xs.vbe3)=0.688     v(xs.rbe_top)=0.688  v(xs.ib1)=0.908      v(xs.ib2)=0.728
 
 * op-amps and bias
 .nodeset
-+ v(xbias.kick)=0.0175  v(xbias.nb)=0.651     v(xbias.o1c)=2.944    v(xbias.o2c)=2.882
-+ v(xbias.q3c0)=2.953   v(xbias.q3c1)=2.953   v(xbias.q3c10)=2.953  v(xbias.q3c11)=2.953
-+ v(xbias.q3c2)=2.953   v(xbias.q3c3)=2.953   v(xbias.q3c4)=2.953   v(xbias.q3c5)=2.953
-+ v(xbias.q3c6)=2.953   v(xbias.q3c7)=2.953   v(xbias.q3c8)=2.953   v(xbias.q3c9)=2.953
-+ v(xbias.suk1)=0.00286 v(xbias.sup1)=3.202   v(xbias.sup2)=3.098   v(xbias.sup3)=2.988
-+ v(xbias.sup4)=2.869   v(xbias.sup5)=2.74    v(xbias.sup6)=2.597   v(xbias.sup7)=2.435
-+ v(xbias.sup8)=2.243   v(xbias.sup9)=1.991   v(xbias.sus)=0.888    v(xop1.g1)=0.666
-+ v(xop1.g2)=0.666      v(xop1.mir)=2.383     v(xop1.nb1)=0.177     v(xop1.nb2)=0.0746
-+ v(xop1.np1)=0.138     v(xop1.np2)=0.078     v(xop1.np3)=0.0349    v(xop1.nr1)=0.138
-+ v(xop1.nr2)=0.0777    v(xop1.nr3)=0.0348    v(xop1.ns1a)=0.137    v(xop1.ns1b)=0.0774
-+ v(xop1.ns1c)=0.0347   v(xop1.ns2a)=0.137    v(xop1.ns2b)=0.0774   v(xop1.ns2c)=0.0347
-+ v(xop1.nt1)=0.138     v(xop1.nt2)=0.0781    v(xop1.nt3)=0.0349    v(xop1.tail)=1.282
-+ v(xop1.vbnc)=1.14     v(xop1.vbp)=2.378     v(xop1.vbpc)=2.128    v(xop1.x1)=0.414
-+ v(xop1.x2)=0.414      v(xop1.yl)=0.415      v(xop1.yr)=0.415      v(xop1.zl)=3.02
-+ v(xop1.zl1)=3.242     v(xop1.zr)=3.02       v(xop1.zr1)=3.242     v(xop2.g1)=0.688
-+ v(xop2.g2)=0.688      v(xop2.mir)=2.535     v(xop2.nb1)=0.103     v(xop2.nb2)=0.0428
-+ v(xop2.np1)=0.0848    v(xop2.np2)=0.0471    v(xop2.np3)=0.0209    v(xop2.nr1)=0.0842
-+ v(xop2.nr2)=0.0469    v(xop2.nr3)=0.0208    v(xop2.ns1a)=0.0836   v(xop2.ns1b)=0.0467
-+ v(xop2.ns1c)=0.0207   v(xop2.ns2a)=0.0836   v(xop2.ns2b)=0.0467   v(xop2.ns2c)=0.0207
-+ v(xop2.nt1)=0.085     v(xop2.nt2)=0.0472    v(xop2.nt3)=0.021     v(xop2.tail)=1.245
-+ v(xop2.vbnc)=0.867    v(xop2.vbp)=2.531     v(xop2.vbpc)=2.396    v(xop2.x1)=0.253
-+ v(xop2.x2)=0.253      v(xop2.yl)=0.254      v(xop2.yr)=0.253      v(xop2.zl)=3.141
-+ v(xop2.zl1)=3.266     v(xop2.zr)=3.141      v(xop2.zr1)=3.266
++ v(xs.xbias.kick)=0.0175  v(xs.xbias.nb)=0.651     v(xs.xbias.o1c)=2.944    v(xs.xbias.o2c)=2.882
++ v(xs.xbias.q3c0)=2.953   v(xs.xbias.q3c1)=2.953   v(xs.xbias.q3c10)=2.953  v(xs.xbias.q3c11)=2.953
++ v(xs.xbias.q3c2)=2.953   v(xs.xbias.q3c3)=2.953   v(xs.xbias.q3c4)=2.953   v(xs.xbias.q3c5)=2.953
++ v(xs.xbias.q3c6)=2.953   v(xs.xbias.q3c7)=2.953   v(xs.xbias.q3c8)=2.953   v(xs.xbias.q3c9)=2.953
++ v(xs.xbias.suk1)=0.00286 v(xs.xbias.sup1)=3.202   v(xs.xbias.sup2)=3.098   v(xs.xbias.sup3)=2.988
++ v(xs.xbias.sup4)=2.869   v(xs.xbias.sup5)=2.74    v(xs.xbias.sup6)=2.597   v(xs.xbias.sup7)=2.435
++ v(xs.xbias.sup8)=2.243   v(xs.xbias.sup9)=1.991   v(xs.xbias.sus)=0.888    v(xs.xop1.g1)=0.666
++ v(xs.xop1.g2)=0.666      v(xs.xop1.mir)=2.383     v(xs.xop1.nb1)=0.177     v(xs.xop1.nb2)=0.0746
++ v(xs.xop1.np1)=0.138     v(xs.xop1.np2)=0.078     v(xs.xop1.np3)=0.0349    v(xs.xop1.nr1)=0.138
++ v(xs.xop1.nr2)=0.0777    v(xs.xop1.nr3)=0.0348    v(xs.xop1.ns1a)=0.137    v(xs.xop1.ns1b)=0.0774
++ v(xs.xop1.ns1c)=0.0347   v(xs.xop1.ns2a)=0.137    v(xs.xop1.ns2b)=0.0774   v(xs.xop1.ns2c)=0.0347
++ v(xs.xop1.nt1)=0.138     v(xs.xop1.nt2)=0.0781    v(xs.xop1.nt3)=0.0349    v(xs.xop1.tail)=1.282
++ v(xs.xop1.vbnc)=1.14     v(xs.xop1.vbp)=2.378     v(xs.xop1.vbpc)=2.128    v(xs.xop1.x1)=0.414
++ v(xs.xop1.x2)=0.414      v(xs.xop1.yl)=0.415      v(xs.xop1.yr)=0.415      v(xs.xop1.zl)=3.02
++ v(xs.xop1.zl1)=3.242     v(xs.xop1.zr)=3.02       v(xs.xop1.zr1)=3.242     v(xs.xop2.g1)=0.688
++ v(xs.xop2.g2)=0.688      v(xs.xop2.mir)=2.535     v(xs.xop2.nb1)=0.103     v(xs.xop2.nb2)=0.0428
++ v(xs.xop2.np1)=0.0848    v(xs.xop2.np2)=0.0471    v(xs.xop2.np3)=0.0209    v(xs.xop2.nr1)=0.0842
++ v(xs.xop2.nr2)=0.0469    v(xs.xop2.nr3)=0.0208    v(xs.xop2.ns1a)=0.0836   v(xs.xop2.ns1b)=0.0467
++ v(xs.xop2.ns1c)=0.0207   v(xs.xop2.ns2a)=0.0836   v(xs.xop2.ns2b)=0.0467   v(xs.xop2.ns2c)=0.0207
++ v(xs.xop2.nt1)=0.085     v(xs.xop2.nt2)=0.0472    v(xs.xop2.nt3)=0.021     v(xs.xop2.tail)=1.245
++ v(xs.xop2.vbnc)=0.867    v(xs.xop2.vbp)=2.531     v(xs.xop2.vbpc)=2.396    v(xs.xop2.x1)=0.253
++ v(xs.xop2.x2)=0.253      v(xs.xop2.yl)=0.254      v(xs.xop2.yr)=0.253      v(xs.xop2.zl)=3.141
++ v(xs.xop2.zl1)=3.266     v(xs.xop2.zr)=3.141      v(xs.xop2.zr1)=3.266
 
 .control
 set num_threads=1
@@ -210,8 +201,8 @@ while phase lt 17
     quit 1
   end
   let current[phase] = vct#branch
-  let error_ptat[phase] = v(node_bp) - v(line_a)
-  let error_ctat[phase] = v(rbe_top) - v(vbe3)
+  let error_ptat[phase] = v(xs.node_bp) - v(xs.line_a)
+  let error_ctat[phase] = v(xs.rbe_top) - v(xs.vbe3)
   let phase = phase + 1
 end
 

@@ -8,22 +8,27 @@ opamp open-loop gain bench
 * ------------------------------------------------------------------------------
 *  Input networks
 * ------------------------------------------------------------------------------
-* Self-heating is off in these diodes. At under 2 uW a unit it moves VBE by
-* tens of microvolts, and its thermal node stalls the operating point.
-
-* line A and node B' of the PTAT loop at I_P
+* line A and node B' of the PTAT loop at I_P, two emitters a core unit
 .subckt ptat_sense a bp vdd vss
 ia    vdd a   1.0u
-xqa   a   a   vss vss npn13G2 Nx=1 selft=0
+xqa0  a   a   vss vss npn13G2 Nx=1
+xqa1  a   a   vss vss npn13G2 Nx=1
 ib    vdd bp  1.0u
 rptat bp  b   51k
-xqb0  b   b   vss vss npn13G2 Nx=1 selft=0
-xqb1  b   b   vss vss npn13G2 Nx=1 selft=0
-xqb2  b   b   vss vss npn13G2 Nx=1 selft=0
-xqb3  b   b   vss vss npn13G2 Nx=1 selft=0
-xqb4  b   b   vss vss npn13G2 Nx=1 selft=0
-xqb5  b   b   vss vss npn13G2 Nx=1 selft=0
-xqb6  b   b   vss vss npn13G2 Nx=1 selft=0
+xqb0  b   b   vss vss npn13G2 Nx=1
+xqb1  b   b   vss vss npn13G2 Nx=1
+xqb2  b   b   vss vss npn13G2 Nx=1
+xqb3  b   b   vss vss npn13G2 Nx=1
+xqb4  b   b   vss vss npn13G2 Nx=1
+xqb5  b   b   vss vss npn13G2 Nx=1
+xqb6  b   b   vss vss npn13G2 Nx=1
+xqb7  b   b   vss vss npn13G2 Nx=1
+xqb8  b   b   vss vss npn13G2 Nx=1
+xqb9  b   b   vss vss npn13G2 Nx=1
+xqb10 b   b   vss vss npn13G2 Nx=1
+xqb11 b   b   vss vss npn13G2 Nx=1
+xqb12 b   b   vss vss npn13G2 Nx=1
+xqb13 b   b   vss vss npn13G2 Nx=1
 .ends ptat_sense
 
 * R_BE top and VBE3 of the CTAT loop at I_C
@@ -31,18 +36,18 @@ xqb6  b   b   vss vss npn13G2 Nx=1 selft=0
 ic     vdd  rtop 1.67u
 rbe    rtop vss  409k
 iq3    vdd  vbe3 27.6u
-xq3_0  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
-xq3_1  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
-xq3_2  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
-xq3_3  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
-xq3_4  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
-xq3_5  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
-xq3_6  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
-xq3_7  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
-xq3_8  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
-xq3_9  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
-xq3_10 vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
-xq3_11 vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_0  vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_1  vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_2  vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_3  vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_4  vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_5  vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_6  vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_7  vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_8  vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_9  vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_10 vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_11 vbe3 vbe3 vss vss npn13G2 Nx=1
 .ends ctat_sense
 
 * ------------------------------------------------------------------------------

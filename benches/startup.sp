@@ -3,6 +3,7 @@ start-up of the whole sensor from the supply ramps, reset released late
 *  startup.sp    whole sensor from power-on to ten periods
 * ------------------------------------------------------------------------------
 
+.include $ROOT/cells/sensor.spice
 .include $ROOT/cells/piazza_therm.spice
 .include $ROOT/benches/sequencer.inc
 .include $ROOT/benches/stimulus.inc
@@ -41,7 +42,7 @@ cload    dcm_out 0 200f   $ timer input and its routing
 * I_PTAT is read as the voltage across R_PTAT through a 0.2 us low-pass. Each
 * trigger edge kicks it by up to 3 % for about 1 ns, which would otherwise
 * void a 1 % band, and the filter lags a real change by well under 1 us.
-bptat    ptat_raw 0 v = v(xdut.node_bp) - v(xdut.line_b)
+bptat    ptat_raw 0 v = v(xdut.xsensor.node_bp) - v(xdut.xsensor.line_b)
 rptat    ptat_raw ptat 100k
 cptat    ptat 0 2p
 
@@ -50,9 +51,9 @@ cptat    ptat 0 2p
 
 .control
 set num_threads=1
-save v(vdd) v(ptat) v(dcm_out) v(xdut.vgp) v(xdut.xbias.kick) v(xdut.vbe3)
-+ v(xdut.core_c0) v(xdut.core_c1) v(xdut.core_c2) v(xdut.core_c3)
-+ v(xdut.core_c4) v(xdut.core_c5) v(xdut.core_c6) v(xdut.core_c7)
+save v(vdd) v(ptat) v(dcm_out) v(xdut.vgp) v(xdut.xsensor.xbias.kick) v(xdut.xsensor.vbe3)
++ v(xdut.xsensor.core_c0) v(xdut.xsensor.core_c1) v(xdut.xsensor.core_c2) v(xdut.xsensor.core_c3)
++ v(xdut.xsensor.core_c4) v(xdut.xsensor.core_c5) v(xdut.xsensor.core_c6) v(xdut.xsensor.core_c7)
 
 * Reset is released at 250 us; the readout discards two whole periods after the
 * release and averages the next eight. The stop allows the partial period in
@@ -63,15 +64,15 @@ let shape = 1 + 0.55m*(abs(warm) - warm) + 0.2m*(abs(warm) + warm)
 let period = 14.45u*(supply - 1.3)*rc_corner^0.78*shape
 let stop = 250u + 11.7*period
 tran 100n $&stop
-wrdata startup.txt v(vdd) v(ptat) v(xdut.vgp) v(xdut.xbias.kick) v(dcm_out)
+wrdata startup.txt v(vdd) v(ptat) v(xdut.vgp) v(xdut.xsensor.xbias.kick) v(dcm_out)
 wrdata dcm.txt v(dcm_out)
 
 * Settling against the live value and the first reading after the release are
 * taken from these records by benches/startup_post.py.
 
 * Collector-emitter voltages, emitters on vss
-let vce_max = vecmax(v(xdut.vbe3))
-foreach collector xdut.core_c0 xdut.core_c1 xdut.core_c2 xdut.core_c3 xdut.core_c4 xdut.core_c5 xdut.core_c6 xdut.core_c7
+let vce_max = vecmax(v(xdut.xsensor.vbe3))
+foreach collector xdut.xsensor.core_c0 xdut.xsensor.core_c1 xdut.xsensor.core_c2 xdut.xsensor.core_c3 xdut.xsensor.core_c4 xdut.xsensor.core_c5 xdut.xsensor.core_c6 xdut.xsensor.core_c7
   let vce_collector = vecmax(v($collector))
   if vce_collector gt vce_max
     let vce_max = vce_collector

@@ -2,7 +2,7 @@
 #  startup_post.py    settling and first reading of the start-up testbench
 # ------------------------------------------------------------------------------
 # Reads the records that startup.sp writes in its run folder:
-#   startup.txt  time, v(vdd), v(ptat), v(xdut.vgp), v(xdut.xbias.kick), v(dcm_out)
+#   startup.txt  time, v(vdd), v(ptat), v(xdut.vgp), the start-up kick, v(dcm_out)
 #   dcm.txt      time, v(dcm_out)
 # and prints
 #   settle_us     time from the supply ramp reaching 90 % until the voltage
