@@ -150,6 +150,7 @@ vsfb7    hf_b7 0   {vdd*(abs(state_f - 7) > 0.5)}
 + v(xs.xbias.q3c0)=2.953   v(xs.xbias.q3c1)=2.953   v(xs.xbias.q3c10)=2.953  v(xs.xbias.q3c11)=2.953
 + v(xs.xbias.q3c2)=2.953   v(xs.xbias.q3c3)=2.953   v(xs.xbias.q3c4)=2.953   v(xs.xbias.q3c5)=2.953
 + v(xs.xbias.q3c6)=2.953   v(xs.xbias.q3c7)=2.953   v(xs.xbias.q3c8)=2.953   v(xs.xbias.q3c9)=2.953
++ v(xs.xbias.q3c12)=2.953  v(xs.xbias.q3c13)=2.953  v(xs.xbias.q3c14)=2.953  v(xs.xbias.q3c15)=2.953
 + v(xs.xbias.suk1)=0.00286 v(xs.xbias.sup1)=3.202   v(xs.xbias.sup2)=3.098   v(xs.xbias.sup3)=2.988
 + v(xs.xbias.sup4)=2.869   v(xs.xbias.sup5)=2.74    v(xs.xbias.sup6)=2.597   v(xs.xbias.sup7)=2.435
 + v(xs.xbias.sup8)=2.243   v(xs.xbias.sup9)=1.991   v(xs.xbias.sus)=0.888    v(xs.xop1.g1)=0.666

@@ -35,7 +35,7 @@ xqb13 b   b   vss vss npn13G2 Nx=1
 .subckt ctat_sense rtop vbe3 vdd vss
 ic     vdd  rtop 1.67u
 rbe    rtop vss  409k
-iq3    vdd  vbe3 27.6u
+iq3    vdd  vbe3 36.8u
 xq3_0  vbe3 vbe3 vss vss npn13G2 Nx=1
 xq3_1  vbe3 vbe3 vss vss npn13G2 Nx=1
 xq3_2  vbe3 vbe3 vss vss npn13G2 Nx=1
@@ -48,6 +48,10 @@ xq3_8  vbe3 vbe3 vss vss npn13G2 Nx=1
 xq3_9  vbe3 vbe3 vss vss npn13G2 Nx=1
 xq3_10 vbe3 vbe3 vss vss npn13G2 Nx=1
 xq3_11 vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_12 vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_13 vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_14 vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_15 vbe3 vbe3 vss vss npn13G2 Nx=1
 .ends ctat_sense
 
 * ------------------------------------------------------------------------------

@@ -5,34 +5,42 @@
 .subckt bias vgp vcp vcn ib1 ib2 vbe3 vdd vss
 
 * ------------------------------------------------------------------------------
-*  Q3 bias, twelve units of 2.3 uA
+*  Q3 bias, sixteen units of 2.3 uA
 * ------------------------------------------------------------------------------
 * Each unit is 2.3 times the P unit in width on the same VGP, so Q3 carries a
 * PTAT current and VBE3 sits near 0.684 V at 27 C.
-xq3m0   q3c0   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
-xq3c0   vbe3  vcp q3c0   vdd sg13_hv_pmos w=8u l=1u   $ cascode
-xq3m1   q3c1   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
-xq3c1   vbe3  vcp q3c1   vdd sg13_hv_pmos w=8u l=1u   $ cascode
-xq3m2   q3c2   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
-xq3c2   vbe3  vcp q3c2   vdd sg13_hv_pmos w=8u l=1u   $ cascode
-xq3m3   q3c3   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
-xq3c3   vbe3  vcp q3c3   vdd sg13_hv_pmos w=8u l=1u   $ cascode
-xq3m4   q3c4   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
-xq3c4   vbe3  vcp q3c4   vdd sg13_hv_pmos w=8u l=1u   $ cascode
-xq3m5   q3c5   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
-xq3c5   vbe3  vcp q3c5   vdd sg13_hv_pmos w=8u l=1u   $ cascode
-xq3m6   q3c6   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
-xq3c6   vbe3  vcp q3c6   vdd sg13_hv_pmos w=8u l=1u   $ cascode
-xq3m7   q3c7   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
-xq3c7   vbe3  vcp q3c7   vdd sg13_hv_pmos w=8u l=1u   $ cascode
-xq3m8   q3c8   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
-xq3c8   vbe3  vcp q3c8   vdd sg13_hv_pmos w=8u l=1u   $ cascode
-xq3m9   q3c9   vgp vdd vdd    sg13_hv_pmos w=23u l=5u
-xq3c9   vbe3  vcp q3c9   vdd sg13_hv_pmos w=8u l=1u   $ cascode
-xq3m10  q3c10  vgp vdd vdd    sg13_hv_pmos w=23u l=5u
-xq3c10  vbe3  vcp q3c10  vdd sg13_hv_pmos w=8u l=1u   $ cascode
-xq3m11  q3c11  vgp vdd vdd    sg13_hv_pmos w=23u l=5u
-xq3c11  vbe3  vcp q3c11  vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m0   q3c0   vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c0   vbe3   vcp  q3c0   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m1   q3c1   vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c1   vbe3   vcp  q3c1   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m2   q3c2   vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c2   vbe3   vcp  q3c2   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m3   q3c3   vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c3   vbe3   vcp  q3c3   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m4   q3c4   vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c4   vbe3   vcp  q3c4   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m5   q3c5   vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c5   vbe3   vcp  q3c5   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m6   q3c6   vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c6   vbe3   vcp  q3c6   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m7   q3c7   vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c7   vbe3   vcp  q3c7   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m8   q3c8   vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c8   vbe3   vcp  q3c8   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m9   q3c9   vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c9   vbe3   vcp  q3c9   vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m10  q3c10  vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c10  vbe3   vcp  q3c10  vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m11  q3c11  vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c11  vbe3   vcp  q3c11  vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m12  q3c12  vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c12  vbe3   vcp  q3c12  vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m13  q3c13  vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c13  vbe3   vcp  q3c13  vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m14  q3c14  vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c14  vbe3   vcp  q3c14  vdd sg13_hv_pmos w=8u l=1u   $ cascode
+xq3m15  q3c15  vgp  vdd vdd  sg13_hv_pmos w=23u l=5u
+xq3c15  vbe3   vcp  q3c15  vdd sg13_hv_pmos w=8u l=1u   $ cascode
 
 * ------------------------------------------------------------------------------
 *  Op-amp bias, 1 uA for OP1 and 0.25 uA for OP2

@@ -29,10 +29,10 @@ xq7a     c7 b7 vss vss  npn13G2 Nx=1
 xq7b     c7 b7 vss vss  npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
-*  Q3, twelve diode-connected units
+*  Q3, sixteen diode-connected units
 * ------------------------------------------------------------------------------
-* About 2.3 uA an emitter puts VBE3 on the target line. Separate instances
-* average their area draws.
+* About 2.3 uA an emitter puts VBE3 on the target line, so its spread falls
+* only with the count of separate instances, each with its own area draw.
 xq3_0    vbe3 vbe3 vss vss  npn13G2 Nx=1
 xq3_1    vbe3 vbe3 vss vss  npn13G2 Nx=1
 xq3_2    vbe3 vbe3 vss vss  npn13G2 Nx=1
@@ -45,5 +45,9 @@ xq3_8    vbe3 vbe3 vss vss  npn13G2 Nx=1
 xq3_9    vbe3 vbe3 vss vss  npn13G2 Nx=1
 xq3_10   vbe3 vbe3 vss vss  npn13G2 Nx=1
 xq3_11   vbe3 vbe3 vss vss  npn13G2 Nx=1
+xq3_12   vbe3 vbe3 vss vss  npn13G2 Nx=1
+xq3_13   vbe3 vbe3 vss vss  npn13G2 Nx=1
+xq3_14   vbe3 vbe3 vss vss  npn13G2 Nx=1
+xq3_15   vbe3 vbe3 vss vss  npn13G2 Nx=1
 
 .ends bjt_core
