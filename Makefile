@@ -10,9 +10,26 @@ RTL       := rtl/sequencer.sv rtl/sequencer_cosim.sv
 # the model under -march=native on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OPT OPT_FAST OPT_SLOW OPT_GLOBAL
 
-.PHONY: all cosim typical test pytest signoff clean
+VENV      := build/venv
+PYTHON    := $(VENV)/bin/python3
+PACKAGES  := numpy scipy matplotlib pytest
 
-all: cosim
+.PHONY: all venv cosim typical test pytest signoff clean
+
+all: venv cosim
+
+# ------------------------------------------------------------------------------
+#  Python environment
+# ------------------------------------------------------------------------------
+# The posts, command benches and tests run this interpreter, because a Debian
+# system Python refuses pip.
+
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
 
 # ------------------------------------------------------------------------------
 #  Sequencer for d_cosim
@@ -35,7 +52,7 @@ $(COSIM_SO): $(RTL)
 # ------------------------------------------------------------------------------
 # Prints the eight per-period readings, their average and their spread.
 
-typical: cosim
+typical: venv cosim
 	rm -rf build/typical
 	signoff sim signoff/piazza_therm.toml function --corner typical --out build/typical
 
@@ -48,10 +65,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: pytest signoff
 
-pytest:
-	python3 -m pytest -q tests
+pytest: venv
+	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: venv cosim
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -13,7 +13,8 @@ function of the whole sensor, sequencer in the loop, mid trim code
 * ------------------------------------------------------------------------------
 vsup     vdd 0 {vdd}
 vcore    vdd_core 0 {vdd_core}
-xpins    rst_n trim0 trim1 trim2 trim3 trim4 trim5 vdd_core 0  pins code=32
+.param trim_code = 32
+xpins    rst_n trim0 trim1 trim2 trim3 trim4 trim5 vdd_core 0  pins code={trim_code}
 
 * ------------------------------------------------------------------------------
 *  Sensor and sequencer

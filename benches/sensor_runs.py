@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-#  sensor_runs.py    whole-sensor transients for the reading and supply benches
+#  sensor_runs.py    whole-sensor runs of the reading and supply benches
 # ------------------------------------------------------------------------------
-"""Runs the function testbench at other temperatures, supplies and trim codes.
+"""Runs the function and DC testbenches at other temperatures, supplies and trim codes.
 
 Each transient runs in an ngspice process of its own, because the d_cosim
 library keeps its output history between runs in one process.
@@ -21,12 +21,14 @@ sys.path.insert(0, str(ROOT))
 
 from piazza_therm import readout  # noqa: E402
 
-TEMPLATE = ROOT / "benches" / "function.sp"
+TRANSIENT = ROOT / "benches" / "function.sp"
+DC = ROOT / "benches" / "mismatch.sp"
 MID_CODE = 32
 CODES = 64
 SEGMENT_OHM = 409.6          # bit 0 of the R_BE trim string
 SWITCH_OHM = 35.0            # one trim switch at 27 C
 KELVIN_PER_OHM = 0.1875 / SEGMENT_OHM   # 0.1 % of R_BE at D = 0.375
+TRIM_TEMP = 27.0
 SUPPLIES = (3.0, 3.6)
 
 
@@ -45,41 +47,56 @@ def inline(text):
     return re.sub(r"(?m)^\.include\s+(\$ROOT/\S+)\s*$", expand, text).replace("$ROOT", str(ROOT))
 
 
-def deck(temp, vdd, code):
+def deck(template, temp, vdd, code):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
     if vdd is not None:
         header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd:g}", header)
-    body = inline(TEMPLATE.read_text())
+    body = inline(template.read_text())
     title, _, body = body.partition("\n")
-    body, count = re.subn(r"(?m)^(xpins\b.*\bcode=)\d+", rf"\g<1>{code}", body)
+    body, count = re.subn(r"(?m)^\.param trim_code = \d+$", f".param trim_code = {code}", body)
     if count != 1:
-        raise RunError(f"{TEMPLATE.name} sets the trim code {count} times, not once")
+        raise RunError(f"{template.name} sets the trim code {count} times, not once")
     return f"{title}\n{header}.include {os.environ['SIGNOFF_NETLIST']}\n{body}\n.end\n"
 
 
-def simulate(name, temp, vdd=None, code=MID_CODE):
-    """One transient; returns its readout."""
+def run_ngspice(name, template, temp, vdd, code):
+    """One ngspice run in a folder of its own; returns the folder and its log."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(temp, vdd, code))
+    (folder / "run.sp").write_text(deck(template, temp, vdd, code))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
     errors = [line for line in text.splitlines()
-              if re.match(r"\s*(Error|ERROR|Fatal)\b", line)
+              if re.match(r"\s*(Error|ERROR|Fatal|error:)", line)
               or re.search(r"Timestep too small|simulation\(s\) aborted|failed to load|[Cc]annot open", line)]
     if done.returncode or errors:
         raise RunError(f"{name}: ngspice failed ({errors[0] if errors else f'exit {done.returncode}'}); see {folder / 'run.log'}")
+    return folder, text
+
+
+def transient(name, temp, vdd=None, code=MID_CODE):
+    """One whole-sensor transient; returns its readout."""
+    folder, _ = run_ngspice(name, TRANSIENT, temp, vdd, code)
     try:
         return readout.read_file(folder / "dcm.txt", current=True)
     except (OSError, readout.ReadoutError) as error:
         raise RunError(f"{name}: {error}") from None
 
 
-def in_parallel(jobs):
+def dc_error(name, code):
+    """Untrimmed error at 27 C from the DC currents over the eight states."""
+    _, text = run_ngspice(name, DC, TRIM_TEMP, None, code)
+    found = re.findall(r"(?m)^error_c = (\S+)$", text)
+    if len(found) != 1:
+        raise RunError(f"{name}: {len(found)} error_c lines in the log, expected one")
+    return float(found[0])
+
+
+def in_parallel(function, jobs):
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(simulate, name, *arguments) for name, arguments in jobs.items()}
+        futures = {name: pool.submit(function, name, *arguments) for name, arguments in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -99,16 +116,18 @@ def nearest_code(error):
 
 
 def reading():
-    """Untrimmed at 27 C, the nearest trim code, then trimmed at -40, 27 and 125 C."""
-    untrimmed = simulate("untrimmed_27", 27.0)
-    error = untrimmed.reading_c - 27.0
-    code = nearest_code(error)
-    print(f"untrimmed_error_c = {error:.5f}   (27 C, code {MID_CODE})")
-    print(f"untrimmed_spread_c = {untrimmed.spread_c:.5f}")
+    """Trim code from DC runs at 27 C, then trimmed transients at -40, 27 and 125 C."""
+    untrimmed = dc_error("dc_code_32", MID_CODE)
+    guess = nearest_code(untrimmed)
+    candidates = [code for code in (guess - 1, guess, guess + 1) if 0 <= code < CODES]
+    errors = in_parallel(dc_error, {f"dc_code_{code}": (code,) for code in candidates})
+    code = min(candidates, key=lambda code: abs(errors[f"dc_code_{code}"]))
+    print(f"untrimmed_error_c = {untrimmed:.5f}   (DC, 27 C, code {MID_CODE})")
     print(f"trim_code = {code}")
+    print(f"trimmed_dc_error_c = {errors[f'dc_code_{code}']:.5f}   (DC, 27 C)")
 
     temps = (-40.0, 27.0, 125.0)
-    results = in_parallel({f"trimmed_{temp:g}": (temp, None, code) for temp in temps})
+    results = in_parallel(transient, {f"trimmed_{temp:g}": (temp, None, code) for temp in temps})
     for temp in temps:
         result = results[f"trimmed_{temp:g}"]
         label = f"(trimmed, {temp:g} C)"
@@ -120,7 +139,7 @@ def reading():
 def supply():
     """Averaged reading at both ends of the supply range, 27 C."""
     temp = float(os.environ["SIGNOFF_TEMP"])
-    results = in_parallel({f"vdd_{vdd:g}": (temp, vdd) for vdd in SUPPLIES})
+    results = in_parallel(transient, {f"vdd_{vdd:g}": (temp, vdd) for vdd in SUPPLIES})
     low, high = (results[f"vdd_{vdd:g}"] for vdd in SUPPLIES)
     for vdd, result in zip(SUPPLIES, (low, high)):
         print(f"reading_c = {result.reading_c:.5f}   ({vdd:g} V)")

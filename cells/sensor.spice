@@ -37,7 +37,10 @@ xop2    rbe_top vbe3 op2_out chf chf_b ib2 vdd vss  opamp     $ CTAT loop
 * PTAT loop and the distributed pole of R_BE near 200 kHz, so it takes the
 * larger capacitor, a degenerated C group and a quarter of OP1's bias.
 xcc1    vdd vgp  cap_cmim w=81.6u l=81.6u   $ 10 pF
-xcc2    vdd vgc  cap_cmim w=115u l=115u     $ 20 pF
+xcc2    vdd vgc_z  cap_cmim w=115u l=115u   $ 20 pF
+* The series resistor puts a zero near 400 kHz, twice the CTAT loop's crossover,
+* which lifts its phase margin above the pole of R_BE.
+xrz2    vgc_z vgc vss  rppd w=1u l=76u      $ 20 kOhm
 
 * ------------------------------------------------------------------------------
 *  Unit sources and timing capacitor
