@@ -10,7 +10,6 @@ import klayout.db as db
 #  Layers
 # ------------------------------------------------------------------------------
 
-ACTIV      = (1, 0)
 CONT       = (6, 0)
 METAL1     = (8, 0)
 VIA1       = (19, 0)
@@ -36,7 +35,7 @@ RING_WIDTH = 0.50
 COLLECTOR  = (-0.925, 1.01, 0.925, 1.25)
 BASE       = (-0.975, -1.26, 0.975, -1.02)
 EMITTER    = (-0.925, -0.785, 0.925, 0.77)
-BAR_HEIGHT = 0.24
+EMITTER_M1 = 0.35           # half width of the emitter's Metal1
 
 COLUMNS    = 8
 ROWS       = 4
@@ -145,8 +144,10 @@ for row in range(-1, ROWS + 1):
     for column in range(-1, COLUMNS + 1):
         x, y = centre(row, column)
         top.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(db.DVector(x, y))))
+
+        # dummy: one Metal1 box over collector, emitter and base
         if (row, column) not in roles:
-            draw.box(METAL1, -0.35 + x, BASE[1] + y, 0.35 + x, COLLECTOR[3] + y)
+            draw.box(METAL1, x - EMITTER_M1, y + BASE[1], x + EMITTER_M1, y + COLLECTOR[3])
 
 # ------------------------------------------------------------------------------
 #  Outline of the array
@@ -255,5 +256,9 @@ draw.label(METAL2_PIN, "vss", left_ring, LABEL_SIZE / 2)
 #  Output
 # ------------------------------------------------------------------------------
 
+# The path is relative, so the script runs from the project's root. No time
+# stamp is written, so an unchanged script gives the same GDS.
+options = db.SaveLayoutOptions()
+options.write_timestamp = False
 os.makedirs("build/layout", exist_ok=True)
-layout.write("build/layout/bjt_core.gds")
+layout.write("build/layout/bjt_core.gds", options)
