@@ -14,9 +14,9 @@ VENV      := build/venv
 PYTHON    := $(VENV)/bin/python3
 PACKAGES  := numpy scipy matplotlib pytest
 
-.PHONY: all venv cosim typical test pytest signoff clean
+.PHONY: all venv cosim layout typical crossings test pytest signoff clean
 
-all: venv cosim
+all: venv cosim layout
 
 # ------------------------------------------------------------------------------
 #  Python environment
@@ -48,13 +48,45 @@ $(COSIM_SO): $(RTL)
 	test -f $@
 
 # ------------------------------------------------------------------------------
+#  Drawn blocks
+# ------------------------------------------------------------------------------
+# Each klayout.db script writes build/layout/CELL.gds from the project's root.
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUTS := build/layout/bjt_core.gds build/layout/resistors.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py
+	$(KLAYOUT) -r $<
+	test -f $@
+
+# ------------------------------------------------------------------------------
 #  Whole sensor at the typical corner
 # ------------------------------------------------------------------------------
 # Prints the eight per-period readings, their average and their spread.
 
-typical: venv cosim
+typical: venv cosim layout
 	rm -rf build/typical
 	signoff sim signoff/piazza_therm.toml function --corner typical --out build/typical
+
+# ------------------------------------------------------------------------------
+#  Crossings of process, supply and temperature
+# ------------------------------------------------------------------------------
+# Too long for CI. Slow and cold is the sign-off corner slow_cold. Each run's
+# log holds its figures and rows, a failed run included; run with make -j4.
+
+CROSSINGS        := fast_hot_low slow_passives_low fast_passives_high
+CROSSING_BENCHES := opamp loop startup reading
+CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
+
+crossings: $(CROSSING_RUNS)
+	@grep -H "^row\|^[a-z_]* [a-z_]*: " $^ || true
+
+build/crossings/%.log: venv cosim layout
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(subst .,,$(suffix $*)) --corner $(basename $*) \
+		--out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
 
 # ------------------------------------------------------------------------------
 #  Tests and sign-off
@@ -68,7 +100,7 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv cosim
+signoff: venv cosim layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -155,7 +155,7 @@ vsfb7    hf_b7 0   {vdd*(abs(state_f - 7) > 0.5)}
 + v(xs.xop1.nt1)=0.138     v(xs.xop1.nt2)=0.0781    v(xs.xop1.nt3)=0.0349    v(xs.xop1.tail)=1.282
 + v(xs.xop1.vbnc)=1.14     v(xs.xop1.vbp)=2.378     v(xs.xop1.vbpc)=2.128    v(xs.xop1.x1)=0.414
 + v(xs.xop1.x2)=0.414      v(xs.xop1.yl)=0.415      v(xs.xop1.yr)=0.415      v(xs.xop1.zl)=3.02
-+ v(xs.xop1.zl1)=3.242     v(xs.xop1.zr)=3.02       v(xs.xop1.zr1)=3.242     v(xs.xop2.g1)=0.688
++ v(xs.xop1.ml1)=3.242     v(xs.xop1.zr)=3.02       v(xs.xop1.mr1)=3.242     v(xs.xop2.g1)=0.688
 + v(xs.xop2.g2)=0.688      v(xs.xop2.mir)=2.535     v(xs.xop2.nb1)=0.103     v(xs.xop2.nb2)=0.0428
 + v(xs.xop2.np1)=0.0848    v(xs.xop2.np2)=0.0471    v(xs.xop2.np3)=0.0209    v(xs.xop2.nr1)=0.0842
 + v(xs.xop2.nr2)=0.0469    v(xs.xop2.nr3)=0.0208    v(xs.xop2.ns1a)=0.0836   v(xs.xop2.ns1b)=0.0467
@@ -163,4 +163,5 @@ vsfb7    hf_b7 0   {vdd*(abs(state_f - 7) > 0.5)}
 + v(xs.xop2.nt1)=0.085     v(xs.xop2.nt2)=0.0472    v(xs.xop2.nt3)=0.021     v(xs.xop2.tail)=1.245
 + v(xs.xop2.vbnc)=0.867    v(xs.xop2.vbp)=2.531     v(xs.xop2.vbpc)=2.396    v(xs.xop2.x1)=0.253
 + v(xs.xop2.x2)=0.253      v(xs.xop2.yl)=0.254      v(xs.xop2.yr)=0.253      v(xs.xop2.zl)=3.141
-+ v(xs.xop2.zl1)=3.266     v(xs.xop2.zr)=3.141      v(xs.xop2.zr1)=3.266
++ v(xs.xop2.ml1)=3.266     v(xs.xop2.zr)=3.141      v(xs.xop2.mr1)=3.266
++ v(xs.xop1.ml)=3.02       v(xs.xop1.mr)=3.02       v(xs.xop2.ml)=3.141      v(xs.xop2.mr)=3.141

@@ -8,27 +8,31 @@ opamp open-loop gain bench
 * ------------------------------------------------------------------------------
 *  Input networks
 * ------------------------------------------------------------------------------
+* Self-heating is off in these diodes, which only stand in for the core's
+* lines: with it, their thermal nodes stall the operating point of the servo
+* (the sensor's own npn13G2 keep the kit's default).
+
 * line A and node B' of the PTAT loop at I_P, two emitters a core unit
 .subckt ptat_sense a bp vdd vss
 ia    vdd a   1.0u
-xqa0  a   a   vss vss npn13G2 Nx=1
-xqa1  a   a   vss vss npn13G2 Nx=1
+xqa0  a   a   vss vss npn13G2 Nx=1 selft=0
+xqa1  a   a   vss vss npn13G2 Nx=1 selft=0
 ib    vdd bp  1.0u
 rptat bp  b   51k
-xqb0  b   b   vss vss npn13G2 Nx=1
-xqb1  b   b   vss vss npn13G2 Nx=1
-xqb2  b   b   vss vss npn13G2 Nx=1
-xqb3  b   b   vss vss npn13G2 Nx=1
-xqb4  b   b   vss vss npn13G2 Nx=1
-xqb5  b   b   vss vss npn13G2 Nx=1
-xqb6  b   b   vss vss npn13G2 Nx=1
-xqb7  b   b   vss vss npn13G2 Nx=1
-xqb8  b   b   vss vss npn13G2 Nx=1
-xqb9  b   b   vss vss npn13G2 Nx=1
-xqb10 b   b   vss vss npn13G2 Nx=1
-xqb11 b   b   vss vss npn13G2 Nx=1
-xqb12 b   b   vss vss npn13G2 Nx=1
-xqb13 b   b   vss vss npn13G2 Nx=1
+xqb0  b   b   vss vss npn13G2 Nx=1 selft=0
+xqb1  b   b   vss vss npn13G2 Nx=1 selft=0
+xqb2  b   b   vss vss npn13G2 Nx=1 selft=0
+xqb3  b   b   vss vss npn13G2 Nx=1 selft=0
+xqb4  b   b   vss vss npn13G2 Nx=1 selft=0
+xqb5  b   b   vss vss npn13G2 Nx=1 selft=0
+xqb6  b   b   vss vss npn13G2 Nx=1 selft=0
+xqb7  b   b   vss vss npn13G2 Nx=1 selft=0
+xqb8  b   b   vss vss npn13G2 Nx=1 selft=0
+xqb9  b   b   vss vss npn13G2 Nx=1 selft=0
+xqb10 b   b   vss vss npn13G2 Nx=1 selft=0
+xqb11 b   b   vss vss npn13G2 Nx=1 selft=0
+xqb12 b   b   vss vss npn13G2 Nx=1 selft=0
+xqb13 b   b   vss vss npn13G2 Nx=1 selft=0
 .ends ptat_sense
 
 * R_BE top and VBE3 of the CTAT loop at I_C
@@ -36,22 +40,22 @@ xqb13 b   b   vss vss npn13G2 Nx=1
 ic     vdd  rtop 1.67u
 rbe    rtop vss  409k
 iq3    vdd  vbe3 36.8u
-xq3_0  vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_1  vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_2  vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_3  vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_4  vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_5  vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_6  vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_7  vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_8  vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_9  vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_10 vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_11 vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_12 vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_13 vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_14 vbe3 vbe3 vss vss npn13G2 Nx=1
-xq3_15 vbe3 vbe3 vss vss npn13G2 Nx=1
+xq3_0  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_1  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_2  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_3  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_4  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_5  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_6  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_7  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_8  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_9  vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_10 vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_11 vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_12 vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_13 vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_14 vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
+xq3_15 vbe3 vbe3 vss vss npn13G2 Nx=1 selft=0
 .ends ctat_sense
 
 * ------------------------------------------------------------------------------

@@ -93,10 +93,19 @@ xnc2  out  vbnc yr   vss   sg13_hv_nmos w=10u  l=5u   ng=1
 xpc1  mir  vbpc zl   vdd   sg13_hv_pmos w=10u  l=5u   ng=1
 xpc2  out  vbpc zr   vdd   sg13_hv_pmos w=10u  l=5u   ng=1
 
+* Mirror chopper. It swaps the two mirror devices between the cascodes in step
+* with the other choppers, so the mirror's mismatch also changes sign every
+* period. Unchopped, it left about 45 uV of offset on OP1, which DEM cannot
+* remove. The diode stays on the left cascode, so the gain keeps its sign.
+xsm1  ml   chop   zl   vdd   sg13_hv_pmos w=2u   l=0.45u ng=1
+xsm2  mr   chop   zr   vdd   sg13_hv_pmos w=2u   l=0.45u ng=1
+xsm3  ml   chop_b zr   vdd   sg13_hv_pmos w=2u   l=0.45u ng=1
+xsm4  mr   chop_b zl   vdd   sg13_hv_pmos w=2u   l=0.45u ng=1
+
 * wide-swing mirror, two 10 um segments in series for its share of offset
-xpm1a zl1  mir  vdd  vdd   sg13_hv_pmos w=10u  l=10u  ng=1
-xpm1b zl   mir  zl1  vdd   sg13_hv_pmos w=10u  l=10u  ng=1
-xpm2a zr1  mir  vdd  vdd   sg13_hv_pmos w=10u  l=10u  ng=1
-xpm2b zr   mir  zr1  vdd   sg13_hv_pmos w=10u  l=10u  ng=1
+xpm1a ml1  mir  vdd  vdd   sg13_hv_pmos w=10u  l=10u  ng=1
+xpm1b ml   mir  ml1  vdd   sg13_hv_pmos w=10u  l=10u  ng=1
+xpm2a mr1  mir  vdd  vdd   sg13_hv_pmos w=10u  l=10u  ng=1
+xpm2b mr   mir  mr1  vdd   sg13_hv_pmos w=10u  l=10u  ng=1
 
 .ends opamp

@@ -56,16 +56,13 @@ xct     ct vss  cap_cmim w=81.6u l=81.6u   $ C_T, 10 pF, top plate on the ramp
 *  Estimated wire loads
 * ------------------------------------------------------------------------------
 * About 0.1 fF/um of routing to substrate on the nets that cross the array.
+* The terminals of the drawn core and resistors take theirs from extraction.
 cw_vgp   vgp vss     60f
 cw_vgc   vgc vss     40f
 cw_vgn   vgn vss     40f
 cw_vcp   vcp vss     60f
 cw_vcn   vcn vss     40f
 cw_la    line_a vss  20f
-cw_lb    line_b vss  20f
-cw_bp    node_bp vss 20f
-cw_rbe   rbe_top vss 20f
-cw_vbe3  vbe3 vss    20f
 cw_ct    ct vss      20f
 cw_park  park vss    20f
 cw_trig  trig vss    30f
