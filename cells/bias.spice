@@ -55,12 +55,12 @@ xo2c    ib2  vcp o2c vdd    sg13_hv_pmos w=4u l=1u
 * ------------------------------------------------------------------------------
 * These legs have no cascode of their own, so they conduct as soon as VGP
 * falls and the cascodes elsewhere then turn on.
-xcnm    vcn  vgp vdd vdd    sg13_hv_pmos w=10u l=5u   $ 1 uA
-xcnd    vcn  vcn vss vss    sg13_hv_nmos w=1u l=8u    $ VCN about 1.0 V, 0.37 V across the N unit
-xcpm    nb   vgp vdd vdd    sg13_hv_pmos w=10u l=5u   $ 1 uA
+xcnm    vcn  vgp vdd vdd    sg13_hv_pmos w=5u l=5u    $ 0.5 uA, half a P unit for the current budget
+xcnd    vcn  vcn vss vss    sg13_hv_nmos w=0.5u l=8u  $ VCN about 1.0 V, 0.37 V across the N unit
+xcpm    nb   vgp vdd vdd    sg13_hv_pmos w=5u l=5u    $ 0.5 uA
 xcpn    nb   nb  vss vss    sg13_hv_nmos w=10u l=5u
-xcps    vcp  nb  vss vss    sg13_hv_nmos w=10u l=5u   $ mirror, 1 uA
-xcpd    vcp  vcp vdd vdd    sg13_hv_pmos w=1u l=5u    $ VCP about vdd - 1.24 V
+xcps    vcp  nb  vss vss    sg13_hv_nmos w=10u l=5u   $ mirror, 0.5 uA
+xcpd    vcp  vcp vdd vdd    sg13_hv_pmos w=0.5u l=5u  $ VCP about vdd - 1.24 V
 
 * ------------------------------------------------------------------------------
 *  Start-up
