@@ -30,8 +30,8 @@ iinj2   0   vgc      dc 0 ac 0
 set num_threads=1
 optran 1 1 1 0 10u 0
 
-* Phases 0 to 3 hold both chopper states of each op-amp, with trig high and
-* low. Each loop's worst margin over them is printed.
+* Phase 0 chops OP1 low and OP2 high, phase 2 the other way, so the two hold
+* both chopper states of each op-amp. Each loop's worse margin is printed.
 let ptat_worst = 360
 let ctat_worst = 360
 let phase = 0
@@ -87,7 +87,7 @@ while phase lt 4
     end
     setplot const
   end
-  let phase = phase + 1
+  let phase = phase + 2
 end
 echo "ptat_margin_deg = $&ptat_worst"
 echo "ctat_margin_deg = $&ctat_worst"

@@ -1,9 +1,9 @@
-mismatch of the sensor over the eight DEM states, DC
+averaged reading from the sensor's DC currents over the eight DEM states
 * ------------------------------------------------------------------------------
 *  mismatch.sp    averaged reading from DC currents over the eight states
 * ------------------------------------------------------------------------------
-* The loops are solved in every state and phase, and each period's duty is
-* I_dis/(I_ch + I_dis). Every phase is an operating point of its own.
+* The loops are solved in the charge phase of every state, and each period's
+* duty is I_dis/(I_ch + I_dis).
 
 * ------------------------------------------------------------------------------
 *  Sensor and trim code
@@ -27,17 +27,22 @@ set num_threads=1
 * that does not converge fails here instead of giving a settled transient.
 optran 1 1 1 0 10u 0
 
-* One operating point for each phase, and phase 0 again at the end. The
-* circuit is rebuilt for each phase, so that the guesses of that phase apply.
-let current = vector(17)
-let error_ptat = vector(17)
-let error_ctat = vector(17)
-let phase = 0
-while phase lt 17
-  let setting = phase - 16*floor(phase/16)
+* One operating point for the charge phase of each state, and state 0 again
+* at the end. The charge bus feeds C_T and the discharge bus sinks from the
+* park node, both held at the window centre, so each point gives both
+* currents of its period. The circuit is rebuilt for each state, so that the
+* guesses of that state apply.
+let charge = vector(9)
+let discharge = vector(9)
+let error_ptat = vector(9)
+let error_ctat = vector(9)
+let state = 0
+while state lt 9
+  let setting = 2*state - 16*floor(state/8)
   alterparam phase = $&setting
   reset
   destroy all
+  * idle npn13G2 start off
   op
   strcmp fresh $curplot const
   let found = 0
@@ -50,24 +55,19 @@ while phase lt 17
     echo "error: no operating point in phase $&setting"
     quit 1
   end
-  let current[phase] = vct#branch
-  let error_ptat[phase] = v(xs.node_bp) - v(xs.line_a)
-  let error_ctat[phase] = v(xs.rbe_top) - v(xs.vbe3)
-  let phase = phase + 1
+  let charge[state] = vct#branch
+  let discharge[state] = -vpark#branch
+  let error_ptat[state] = v(xs.node_bp) - v(xs.line_a)
+  let error_ctat[state] = v(xs.rbe_top) - v(xs.vbe3)
+  let state = state + 1
 end
 
 * A loop out of balance by more than 5 mV, a current far from its value, or
-* a repeated phase 0 that differs, means a wrong solution or a sample that
+* a repeated state 0 that differs, means a wrong solution or a sample that
 * changed on reset, and no figure is printed.
-let charge = vector(8)
-let discharge = vector(8)
-let state = 0
-while state lt 8
-  let charge[state] = current[2*state]
-  let discharge[state] = -current[2*state + 1]
-  let state = state + 1
-end
-let repeat = abs(current[16]/current[0] - 1)
+let repeat = abs(charge[8]/charge[0] - 1) + abs(discharge[8]/discharge[0] - 1)
+let charge = charge[0,7]
+let discharge = discharge[0,7]
 let bad = 0
 if vecmax(abs(error_ptat)) gt 5m
   let bad = 1
@@ -90,7 +90,7 @@ end
 if repeat gt 2e-4
   let bad = 1
 end
-print current error_ptat error_ctat
+print charge discharge error_ptat error_ctat
 if bad ne 0
   echo "error: a phase settled outside its limits"
   quit 1

@@ -47,6 +47,25 @@ def inline(text):
     return re.sub(r"(?m)^\.include\s+(\$ROOT/\S+)\s*$", expand, text).replace("$ROOT", str(ROOT))
 
 
+def idle_bipolars(netlist):
+    """Instance names of the npn13G2 in bjt_core whose terminals share one net.
+
+    These are the drawn core's dummies. ngspice starts every VBIC junction at
+    its critical voltage, from which an operating point with such a device
+    does not converge without gmin stepping, so the DC testbench starts them
+    off. The schematic has none.
+    """
+    block = re.search(r"(?ims)^\.subckt\s+bjt_core\b.*?^\.ends\b", netlist)
+    if not block:
+        raise RunError("the netlist holds no subcircuit bjt_core")
+    names = []
+    for line in block[0].splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[0][0] in "xX" and fields[5].lower() == "npn13g2" and len(set(fields[1:5])) == 1:
+            names.append(fields[0].lower())
+    return names
+
+
 def deck(template, temp, vdd, code):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
@@ -57,6 +76,12 @@ def deck(template, temp, vdd, code):
     body, count = re.subn(r"(?m)^\.param trim_code = \d+$", f".param trim_code = {code}", body)
     if count != 1:
         raise RunError(f"{template.name} sets the trim code {count} times, not once")
+    if template == DC:
+        idle = idle_bipolars(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        start_off = "".join(f"\\g<1>alter @q.xs.xcore.{name}.qnpn13g2[off] = 1\n" for name in idle)
+        body, count = re.subn(r"(?m)^(\s*)\* idle npn13G2 start off\n", start_off, body)
+        if count != 1:
+            raise RunError(f"{template.name} marks the start of its operating points {count} times, not once")
     return f"{title}\n{header}.include {os.environ['SIGNOFF_NETLIST']}\n{body}\n.end\n"
 
 
@@ -85,13 +110,21 @@ def transient(name, temp, vdd=None, code=MID_CODE):
         raise RunError(f"{name}: {error}") from None
 
 
+def dc_figures(name, temp, code):
+    """error_c and spread_c of the DC testbench over the eight states."""
+    _, text = run_ngspice(name, DC, temp, None, code)
+    figures = {}
+    for figure in ("error_c", "spread_c"):
+        found = re.findall(rf"(?m)^{figure} = (\S+)$", text)
+        if len(found) != 1:
+            raise RunError(f"{name}: {len(found)} {figure} lines in the log, expected one")
+        figures[figure] = float(found[0])
+    return figures
+
+
 def dc_error(name, code):
     """Untrimmed error at 27 C from the DC currents over the eight states."""
-    _, text = run_ngspice(name, DC, TRIM_TEMP, None, code)
-    found = re.findall(r"(?m)^error_c = (\S+)$", text)
-    if len(found) != 1:
-        raise RunError(f"{name}: {len(found)} error_c lines in the log, expected one")
-    return float(found[0])
+    return dc_figures(name, TRIM_TEMP, code)["error_c"]
 
 
 def in_parallel(function, jobs):
@@ -136,6 +169,13 @@ def reading():
         print(f"spread_c = {result.spread_c:.5f}   {label}")
 
 
+def mismatch():
+    """Untrimmed reading and per-period spread at the corner, DC over the eight states."""
+    figures = dc_figures("dc", float(os.environ["SIGNOFF_TEMP"]), MID_CODE)
+    print(f"error_c = {figures['error_c']:.5f}")
+    print(f"spread_c = {figures['spread_c']:.5f}")
+
+
 def supply():
     """Averaged reading at both ends of the supply range, 27 C."""
     temp = float(os.environ["SIGNOFF_TEMP"])
@@ -150,10 +190,10 @@ def supply():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("reading", "supply"))
+    parser.add_argument("bench", choices=("mismatch", "reading", "supply"))
     bench = parser.parse_args().bench
     try:
-        {"reading": reading, "supply": supply}[bench]()
+        {"mismatch": mismatch, "reading": reading, "supply": supply}[bench]()
     except RunError as error:
         print(f"sensor_runs: {error}", file=sys.stderr)
         return 1
