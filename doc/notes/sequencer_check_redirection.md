@@ -11,3 +11,5 @@ In an ngspice control block `>` and `<` redirect output, also inside `let`. A li
 ## 3 Fix
 
 The control block uses the word operators `gt`, `lt` and `ne`. The testbench was then checked by corrupting one entry of its expected sequence in a copy, which gave three state errors.
+
+The testbench ran in no sign-off bench and has since been removed. The rule holds for every control block of the project.
