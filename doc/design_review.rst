@@ -9,7 +9,9 @@ The plan of the sensor was reviewed before any circuit was drawn, by working
 concrete cases through it: headroom, range, stability and start-up at the worst
 corner, the sequences of the logic and the CPU time of the longest run. The
 twelve findings that remained are listed below with the fix that went into the
-plan and the test or run of this project that covers each one. A finding is
+plan and the test or run of this project that covers each one. A second review
+of the plan for the later steps added R13 to R17 (section 4), and the repairs
+of the first cut are listed in section 5. A finding is
 marked *covered* only where that test or run exists in the project now, and
 *later* where its bench or part is still listed in ``signoff/pending``.
 
@@ -54,7 +56,8 @@ its fix.
        2 mV of offset sigma.
      - costs margin
      - Input pair of 360 um2 per device with long folding and mirror devices,
-       for an offset sigma of 0.35 mV in 100 hand-run samples at typical.
+       core units of two npn13G2 each, and a mirror chopper, so the mirror's
+       offset is chopped too (see R13).
      - ``untrimmed_spread`` row, mismatch bench over 30 samples: covered. Op-amp
        bench under the same samples: run while designing, figure in the
        datasheet.
@@ -62,10 +65,12 @@ its fix.
      - The CTAT loop has gm_C*R_BE near 5 and the pole of R_BE. With the PTAT
        loop's compensation its phase margin is about 29 degrees.
      - blocks
-     - Compensation outside the op-amp cell, 3 pF on VGP and 10 pF on VGC, both
-       to vdd.
+     - Compensation outside the op-amp cell, 10 pF on VGP and 20 pF on VGC,
+       both to vdd, a degenerated C group, and a 20 kOhm rppd in series with
+       the VGC capacitor for a zero near 400 kHz (without it the loop bench
+       read 45.0 degrees at typical).
      - ``stability_ctat`` and ``stability_ptat`` rows, loop bench in both
-       chopper states: later.
+       chopper states of each op-amp at every corner: covered.
    * - R5
      - A one-hot register that loads 0x00 leaves no unit on a bus, so C_T,
        trig and the sequencer stop for good.
@@ -196,3 +201,105 @@ severity, its fix and the test or run that covers it.
        tests on ten, nine, eight and seven periods and on twelve unequal
        periods, and tests of the count on periods 1 to 8 (7, 6 and 7 states)
        and on a stuck counter: covered.
+
+4 Second review of the plan
+===========================
+
+The plan's later steps were read once more, with the first cut's measured
+figures at hand. The following table gives each finding with its failing case,
+its severity, its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R13
+     - Q3 at half its current density lowers VBE3 by VT ln 2, a PTAT shift
+       that no R_BE trim removes (about +3.5 C at 125 C). The first cut's
+       +0.173 C mean over the mismatch samples may be the second-order DEM
+       term, which transients carry too.
+     - blocks
+     - Q3 stays at about 2.3 uA an emitter with sixteen units, and each core
+       unit is two npn13G2. The mismatch bench without mismatch read
+       -0.021 C on the first cut against a sample mean of +0.173 C, and
+       -0.081 C on this revision against a sample mean of +0.036 C, so the
+       second-order term fell from +0.19 C to +0.12 C. A further 0.19 C of
+       sigma was found in the op-amps' unchopped mirror, which now has its
+       own chopper.
+     - ``untrimmed_spread`` row with both mean - 3 sigma and mean + 3 sigma:
+       -0.580 C and +0.652 C over 30 samples, sigma 0.205 C (mismatch
+       bench, typical, extracted core and resistors): covered.
+   * - R14
+     - A vdd_core detector that lets go before a shifter can flip its latch
+       leaves the lines in no state on a slow ramp or a sag, and the array
+       draws about 4.7 mA.
+     - blocks
+     - A vdd_core detector that holds state 0 until a shifter flips at that
+       corner, with hysteresis.
+     - ``core_absent_current`` row of the project, core_absent bench at every
+       corner, and the planted fault that defeats the detector: see the
+       README for its status.
+   * - R15
+     - The extracted npn13G2 carry the kit's default self-heating, which the
+       schematic had switched off, so the extracted start-up and slow_cold
+       runs might stall.
+     - blocks
+     - The kit's default self-heating in every npn13G2 of the sensor. The
+       op-amp bench's own input diodes, which only stand in for the core's
+       lines, keep it off for their operating point. Two effects of the
+       extracted core were found and noted: its dummies force gmin stepping
+       in every DC operating point, so the DC testbench starts them off, and
+       the transients need the 100 ns largest step.
+     - Start-up, function and reading benches at slow_cold on the extracted
+       core in the sign-off run: covered.
+   * - R16
+     - The start-up and reading time-outs exceeded CI's 120-minute limit, so a
+       stall would end the job without a verdict.
+     - costs margin
+     - Every time-out is under 60 minutes. The reading bench chooses its trim
+       code from DC runs over the eight states at 27 C and runs its three
+       trimmed transients side by side.
+     - Time-outs in the configuration; CI duration recorded in the README:
+       covered.
+   * - R17
+     - signoff loads the kit's mismatch libraries only for rows with samples,
+       so the model's block runs would draw no mismatch.
+     - blocks
+     - The model bench runs its own fixed-seed block decks with the mismatch
+       libraries and prints the sigmas it used.
+     - Model bench: later (``model`` in ``signoff/pending``).
+
+5 Repairs of the first cut
+==========================
+
+The following table gives the faults found in the first cut itself and their
+repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Fault
+     - Repair
+   * - A script wrote three of the cells, although the sensor is hand-written
+       SPICE.
+     - The script was removed, and ``bjt_core``, ``core_switch`` and
+       ``source_array`` are hand-written sources.
+   * - The mismatch bench carried its own copy of the top netlist, so a change
+       to the top did not reach the mismatch row.
+     - The analog sensor is one subcircuit, ``sensor``, which the top netlist
+       and every DC testbench instantiate. Its op-amp outputs and gate lines
+       are separate ports, joined in the top netlist, so the loop bench can
+       insert its probe between them.
+   * - The sequencer check deck ran in no bench and no target.
+     - It was removed; the logic bench is listed in ``signoff/pending``.
+   * - On a machine whose ``python3`` is Debian's own, CI stopped at
+       ``pip install``.
+     - ``make`` creates a virtual environment under ``build/`` for the posts,
+       the command benches and the tests, and ``.ci/run`` installs missing
+       tools from Debian's packages.

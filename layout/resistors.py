@@ -1,26 +1,9 @@
 # ------------------------------------------------------------------------------
 #  resistors.py    layout of R_PTAT and R_BE with its trim segments
 # ------------------------------------------------------------------------------
-# Run from the project's root:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-#     klayout -zz -rd out=build/layout/resistors.gds -r layout/resistors.py
-#
-# Places the kit's rppd PCells (b = 0; the PCell draws EXTBlock over body and
-# heads) and draws straight wires on Metal1 and Metal2. No router.
-#
-# Plan (x to the right, bodies vertical, "slot" = one column at PITCH):
-#   slot -1      head segment of R_PTAT (1.33 um)
-#   slot 0, 36   dummy units, both ends on vss
-#   slots 1..35  35 units of 3 x 148 um: R_PTAT at slots 6, 14, 22, 30 (units
-#                5, 13, 21, 29 of 0..34), symmetric about slot 18, so R_PTAT
-#                and the 31 units of R_BE share their centroid at slot 18
-#   slot 37      trim segment of bit 5 (151.6 um)
-#   slot 38      trim segments of bits 4..0, stacked from the top down
-# Units in series connect end to end: neighbours with Metal1 across their
-# heads, others over Metal2 tracks above and below the array (T1 for R_BE,
-# T2 for R_PTAT), reached by Metal1 stubs and Via1. Metal1 crosses Metal2
-# freely. A substrate tie (ptap strips, top and bottom, joined by Metal1 at
-# both sides) is the vss ring; the bodies' third terminal is the substrate.
+# R_PTAT's four units sit at slots 6, 14, 22 and 30 of the 35-unit row, so R_PTAT
+# and R_BE share their centroid at slot 18. The kit's rppd PCell draws EXTBlock
+# over body and heads itself; b stays 0.
 
 import os
 
