@@ -7,6 +7,7 @@ function of the whole sensor, sequencer in the loop, mid trim code
 .include $ROOT/cells/piazza_therm.spice
 .include $ROOT/benches/sequencer.inc
 .include $ROOT/benches/stimulus.inc
+.include $ROOT/benches/period_count.inc
 
 * ------------------------------------------------------------------------------
 *  Supplies and pins
@@ -25,6 +26,7 @@ xdut     vdd vdd_core 0 trim0 trim1 trim2 trim3 trim4 trim5 dcm_out
 xseq     dcm_out rst_n st_r0 st_r1 st_r2 st_r3 st_r4 st_r5 st_r6 st_r7 chop_r
 +        st_f0 st_f1 st_f2 st_f3 st_f4 st_f5 st_f6 st_f7 chop_f vdd_core 0  sequencer_io
 cload    dcm_out 0 200f   $ timer input and its routing
+xcount   dcm_out rst_n count 0  period_count level={vdd_core}
 
 * The ramp starts below the window, where the set input of the trigger latch is
 * active, so the latch has one operating point and the first period charges.
@@ -35,25 +37,25 @@ cload    dcm_out 0 200f   $ timer input and its routing
 
 .control
 set num_threads=1
-save v(dcm_out) i(vsup) v(xdut.ct)
+save v(dcm_out) i(vsup) v(xdut.ct) v(count)
 + v(st_r0) v(st_r1) v(st_r2) v(st_r3) v(st_r4) v(st_r5) v(st_r6) v(st_r7)
 + v(st_f0) v(st_f1) v(st_f2) v(st_f3) v(st_f4) v(st_f5) v(st_f6) v(st_f7)
 
-* The readout averages whole periods 3 to 10, so the run stops after the first
-* partial period (about 1.1 periods from the ramp below the window), ten whole
-* periods and a margin. The period estimate is a fit to the first-cut periods
-* of the schematic at the three corners, within 3 % of each: linear in the
-* window (vdd - 1.3 V), as the corner's rppd sheet resistance times its cmim
-* area capacitance to the power 0.78, and flat within 8 % over temperature.
-* A stop that comes too early leaves fewer than ten whole periods, which the
-* readout refuses.
+* The readout averages whole periods 3 to 10, so the run stops at the
+* eleventh rising edge of dcm_out, after the first partial period and ten
+* whole ones. The time limit is a bound for a stalled oscillator, 15 periods
+* of an estimate fitted to the first-cut periods of the schematic at the three
+* corners (within 3 % of each): linear in the window (vdd - 1.3 V), as the
+* corner's rppd sheet resistance times its cmim area capacitance to the power
+* 0.78, and flat within 8 % over temperature.
 let warm = $temp - 27
 let shape = 1 + 0.55m*(abs(warm) - warm) + 0.2m*(abs(warm) + warm)
 let period = 14.45u*(@vsup[dc] - 1.3)*rc_corner^0.78*shape
-let stop = 11.7*period
+let limit = 15*period
 let period_us = period*1e6
 echo "predicted_period_us = $&period_us"
-tran 100n $&stop
+stop when v(count) > 10.5
+tran 100n $&limit
 wrdata dcm.txt v(dcm_out) i(vsup)
 wrdata states.txt v(st_r0) v(st_r1) v(st_r2) v(st_r3) v(st_r4) v(st_r5) v(st_r6) v(st_r7)
 + v(st_f0) v(st_f1) v(st_f2) v(st_f3) v(st_f4) v(st_f5) v(st_f6) v(st_f7)

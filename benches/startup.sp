@@ -7,6 +7,7 @@ start-up of the whole sensor from the supply ramps, reset released late
 .include $ROOT/cells/piazza_therm.spice
 .include $ROOT/benches/sequencer.inc
 .include $ROOT/benches/stimulus.inc
+.include $ROOT/benches/period_count.inc
 
 * ------------------------------------------------------------------------------
 *  Supplies
@@ -35,6 +36,7 @@ xdut     vdd vdd_core 0 trim0 trim1 trim2 trim3 trim4 trim5 dcm_out
 xseq     dcm_out rst_n st_r0 st_r1 st_r2 st_r3 st_r4 st_r5 st_r6 st_r7 chop_r
 +        st_f0 st_f1 st_f2 st_f3 st_f4 st_f5 st_f6 st_f7 chop_f vdd_core 0  sequencer_io
 cload    dcm_out 0 200f   $ timer input and its routing
+xcount   dcm_out rst_n count 0  period_count level={vdd_core}
 
 * ------------------------------------------------------------------------------
 *  Measures
@@ -51,19 +53,20 @@ cptat    ptat 0 2p
 
 .control
 set num_threads=1
-save v(vdd) v(ptat) v(dcm_out) v(xdut.vgp) v(xdut.xsensor.xbias.kick) v(xdut.xsensor.vbe3)
+save v(vdd) v(ptat) v(dcm_out) v(count) v(xdut.vgp) v(xdut.xsensor.xbias.kick) v(xdut.xsensor.vbe3)
 + v(xdut.xsensor.core_c0) v(xdut.xsensor.core_c1) v(xdut.xsensor.core_c2) v(xdut.xsensor.core_c3)
 + v(xdut.xsensor.core_c4) v(xdut.xsensor.core_c5) v(xdut.xsensor.core_c6) v(xdut.xsensor.core_c7)
 
 * Reset is released at 250 us; the readout discards two whole periods after the
-* release and averages the next eight. The stop allows the partial period in
-* progress at the release, ten whole periods and a margin, with the period
-* estimated as in the function testbench.
+* release and averages the next eight, so the run stops at the eleventh rising
+* edge of dcm_out after the release. The time limit allows 15 periods of the
+* estimate of the function testbench.
 let warm = $temp - 27
 let shape = 1 + 0.55m*(abs(warm) - warm) + 0.2m*(abs(warm) + warm)
 let period = 14.45u*(supply - 1.3)*rc_corner^0.78*shape
-let stop = 250u + 11.7*period
-tran 100n $&stop
+let limit = 250u + 15*period
+stop when v(count) > 10.5
+tran 100n $&limit
 wrdata startup.txt v(vdd) v(ptat) v(xdut.vgp) v(xdut.xsensor.xbias.kick) v(dcm_out)
 wrdata dcm.txt v(dcm_out)
 
