@@ -21,7 +21,7 @@ RAMP_END_S   = 130e-6     # vdd_core reaches the corner value
 WINDOW_S     = 1e-6
 STEP_S       = 0.05e-6
 
-# The sensor's first trigger edge after power-up comes 130 to 180 us after vdd
+# The sensor's first trigger edge after power-up comes 90 to 185 us after vdd
 # arrives, so the run holds room for three whole periods after the ramp, and
 # none is discarded.
 PERIODS      = 3
