@@ -20,6 +20,7 @@ RAMP_END_S   = 130e-6     # vdd_core reaches the corner value
 # single trigger edge does not count as supply current.
 WINDOW_S     = 1e-6
 STEP_S       = 0.05e-6
+HELD_V       = 1.0
 
 # The sensor's first trigger edge after power-up comes 90 to 185 us after vdd
 # arrives, so the run holds room for three whole periods after the ramp, and
@@ -43,8 +44,11 @@ def highest_average(time, current, start, stop):
 
 
 def release_level(time, core, hold):
-    high = float(hold.max())
-    released = np.flatnonzero((hold < 0.5 * high) & (time > RAMP_START_S))
+    """vdd_core where hold falls after the ramp starts, or None when the
+    detector never held, as with its output cut off from the shifters."""
+    if hold.max() < HELD_V:
+        return None
+    released = np.flatnonzero((hold < 0.5 * hold.max()) & (time > RAMP_START_S))
     if released.size == 0:
         raise CoreAbsentError("the detector never lets the shifters go")
     return float(np.interp(time[released[0]], time, core))
@@ -70,12 +74,13 @@ def evaluate(folder, temp_c):
     except readout.ReadoutError as error:
         raise CoreAbsentError(f"no reading after the ramp: {error}")
 
-    return [f"idd_core_absent_ua = {absent * 1e6:.3f}",
-            f"idd_ramp_ua = {ramp * 1e6:.3f}",
-            f"release_v = {release:.4f}",
-            f"reading_c = {reading.reading_c:.4f}",
-            f"error_c = {reading.reading_c - temp_c:.4f}",
-            f"spread_c = {reading.spread_c:.4f}"]
+    lines = [f"idd_core_absent_ua = {absent * 1e6:.3f}",
+             f"idd_ramp_ua = {ramp * 1e6:.3f}"]
+    if release is not None:
+        lines.append(f"release_v = {release:.4f}")
+    return lines + [f"reading_c = {reading.reading_c:.4f}",
+                    f"error_c = {reading.reading_c - temp_c:.4f}",
+                    f"spread_c = {reading.spread_c:.4f}"]
 
 
 def main(argv=None):

@@ -103,6 +103,16 @@ def test_single_edge_is_averaged(tmp_path):
     assert figures(done.stdout)["idd_core_absent_ua"] == pytest.approx(260, abs=2)
 
 
+def test_detector_cut_off(tmp_path):
+    # hold never rises: the current is still judged, and no release is printed
+    write_records(tmp_path, steady(4.7e-3), lambda time, core: np.zeros_like(time))
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["idd_core_absent_ua"] == pytest.approx(4700, rel=1e-3)
+    assert "release_v" not in result
+
+
 # ------------------------------------------------------------------------------
 #  Refusals
 # ------------------------------------------------------------------------------
