@@ -43,7 +43,7 @@ cload    dcm_out 0 200f   $ timer input and its routing
 set num_threads=1
 save i(vsup) v(vdd_core) v(xdut.hold) v(dcm_out)
 
-* The sensor's first trigger edge comes 90 to 185 us after vdd arrives, while
+* The sensor's first trigger edge comes 75 to 165 us after vdd arrives, while
 * OP2 slews VGC down from the rail. The run stops 6.5 periods after the ramp,
 * with the period estimated as in the function testbench, which leaves room
 * for the three whole periods that the post reads.

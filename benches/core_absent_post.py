@@ -22,7 +22,7 @@ WINDOW_S     = 1e-6
 STEP_S       = 0.05e-6
 HELD_V       = 1.0
 
-# The sensor's first trigger edge after power-up comes 90 to 185 us after vdd
+# The sensor's first trigger edge after power-up comes 75 to 165 us after vdd
 # arrives, so the run holds room for three whole periods after the ramp, and
 # none is discarded.
 PERIODS      = 3

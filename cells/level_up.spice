@@ -36,7 +36,8 @@ xn_tail  tail enable vss vss sg13_hv_nmos w=8.0u  l=0.45u ng=1
 * xn_set and xn_force_high together at every corner, which leaves n1 high as
 * the only operating point, and xn_hold then holds n2 low. Only leakage flows
 * through them, and xn_hold is minimum size because it has only leakage to
-* beat. The detector overrides this default once vdd has passed about 1.6 V.
+* beat. The detector overrides this default once vdd has passed 1.6 to 2.5 V,
+* depending on the speed of its ramp.
 xp_tilt  n1   vdd  vdd vdd sg13_hv_pmos w=20u   l=0.4u  ng=4
 xn_hold  n2   n1   vss vss sg13_hv_nmos w=0.3u  l=0.45u ng=1
 

@@ -16,7 +16,7 @@ The following table gives the ports of `core_detect`.
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground | |
 
-Each `level_up` gained three inputs. `force_high` pulls the latch node n1 low and `force_low` pulls n2 low, each with a minimum n-device under full vdd gate drive, at least four times stronger than the latch load. `enable` drives a tail switch of 8 um under both input devices, so that a held latch never fights an input device. The tail switch raises the flip level by 7 mV at most and the delay by up to 0.11 ns. In `piazza_therm` line 0 of both copies takes `force_high` and every other state line, both chop lines and the six trim pins take `force_low`, so the held sensor runs in state 0, unchopped, at trim code 0. The leakage default of `level_up` is unchanged. It still sets the lines until the detector's outputs become valid, at about 1.6 V of vdd on the core_absent testbench's 20 us ramp at typical, and below that level the sensor drew at most 1.2 uA.
+Each `level_up` gained three inputs. `force_high` pulls the latch node n1 low and `force_low` pulls n2 low, each with a minimum n-device under full vdd gate drive, at least four times stronger than the latch load. `enable` drives a tail switch of 8 um under both input devices, so that a held latch never fights an input device. The tail switch raises the flip level by 7 mV at most and the delay by up to 0.11 ns. In `piazza_therm` line 0 of both copies takes `force_high` and every other state line, both chop lines and the six trim pins take `force_low`, so the held sensor runs in state 0, unchopped, at trim code 0. The leakage default of `level_up` is unchanged. It still sets the lines until the detector's outputs become valid, which at typical took until vdd reached about 1.6 V on a 20 us ramp and 2.5 V on a 5 us ramp, because the long load charges the sense node slowly. Until then the sensor drew at most 1.2 uA and 5.2 uA.
 
 ## 2 Flip level of a shifter
 
@@ -56,16 +56,19 @@ Over 17 points of process (tt, ss, ff, sf, fs), vdd (3.0, 3.3, 3.6 V) and temper
 
 ## 4 In the sensor
 
-The core_absent testbench ramps vdd in 20 us with vdd_core at 0 V, holds vdd_core at 0.75 V from 52 us to 80 us and ramps it to the corner value by 130 us. The following table gives its figures (`signoff sim` of the core_absent bench, schematic).
+The core_absent testbench ramps vdd in 5 us with vdd_core at 0 V, holds vdd_core at 0.75 V from 52 us to 80 us and ramps it to the corner value by 130 us. The following table gives its figures (`signoff sim` of the core_absent bench, schematic).
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| highest vdd current over 1 us, vdd_core at 0 V or 0.75 V (uA) | 65.0 | 47.2 | 110.7 |
-| highest vdd current over 1 us during the ramp (uA) | 81.2 | 48.4 | 116.4 |
+| highest vdd current over 1 us, vdd_core at 0 V or 0.75 V (uA) | 65.7 | 47.8 | 110.7 |
+| highest vdd current over 1 us during the ramp (uA) | 83.8 | 48.6 | 115.7 |
 | vdd_core at the release (V) | 0.963 | 1.007 | 0.892 |
-| reading over the first three whole periods after the ramp, error (C) | -0.050 | -0.477 | +1.637 |
+| reading over the first three whole periods after the ramp, error (C) | -0.043 | -0.477 | +1.633 |
+| CPU time of the run (s) | 215 | 201 | 254 |
 
-The release in the testbench comes 8 to 18 mV above the static level, because vdd_core ramps at 6.6 to 11 mV/us there. At fast_hot the held sensor draws about 95 uA while its loops start, against about 107 uA in operation, so the 120 uA limit leaves less room there than at the other corners. The sensor's first trigger edge comes 90 to 185 us after vdd arrives, while OP2 slews VGC down from the rail, so the testbench's held phase covers the start of the loops but not a held oscillation. A hand-run copy of the testbench at typical with vdd_core left at 0.75 V until 450 us oscillated from 129 us in state 0 at a duty cycle of 0.3674 (trim code 0), drew 78.7 uA on average over ten whole periods, and 83.8 uA at most over any 1 us.
+The release in the testbench comes 8 to 18 mV above the static level, because vdd_core ramps at 6.6 to 11 mV/us there. The sensor's first trigger edge comes 75 to 165 us after vdd arrives, while OP2 slews VGC down from the rail, so at typical and slow_cold the testbench's held phase covers the start of the loops but not a held oscillation. At fast_hot the held sensor starts to oscillate at 75 us and draws about 107 uA, as much as in operation, so the 120 uA limit leaves about 8 % there. A hand-run copy of the testbench at typical, with a 20 us vdd ramp and vdd_core left at 0.75 V until 450 us, oscillated from 129 us in state 0 at a duty cycle of 0.3674 (trim code 0), drew 78.7 uA on average over ten whole periods, and 83.8 uA at most over any 1 us.
+
+With the planted fault, which leaves the force inputs undriven, the same testbench gave 5296 uA at typical, 4604 uA at slow_cold and 5538 uA at fast_hot. With a 20 us vdd ramp the run with the fault stopped at slow_cold on a timestep too small in the self-heating of the core units, before any figure. The 5 us ramp avoids that, and the clean design passed with either ramp.
 
 The following table gives the figures of the function and start-up testbenches before and after the detector was added (`signoff sim`, schematic).
 
