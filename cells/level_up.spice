@@ -25,7 +25,7 @@ xp_reset n2   n1   vdd  vdd sg13_hv_pmos w=0.3u  l=1.0u  ng=1
 * The input devices share one tail switch, which is off while the detector
 * holds. A forced state then never fights an input device, whose gate may sit
 * anywhere below the release level. Wide so that its drop raises the flip level
-* by 7 mV at most and the delay by 0.1 ns at most.
+* by 8 mV at most and the delay by about 0.1 ns.
 xn_tail  tail enable vss vss sg13_hv_nmos w=8.0u  l=0.45u ng=1
 
 * ------------------------------------------------------------------------------
@@ -46,8 +46,8 @@ xn_hold  n2   n1   vss vss sg13_hv_nmos w=0.3u  l=0.45u ng=1
 * ------------------------------------------------------------------------------
 * Full vdd gate drive against a load device of 0.3/1.0 um, at least four times
 * stronger at every corner, so minimum size keeps the latch nodes light.
-xn_force_high n1 force_high vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xn_force_low  n2 force_low  vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xn_force_high n1 force_high vss vss sg13_hv_nmos w=0.3u  l=0.45u ng=1
+xn_force_low  n2 force_low  vss vss sg13_hv_nmos w=0.3u  l=0.45u ng=1
 
 * ------------------------------------------------------------------------------
 *  Output drivers

@@ -16,7 +16,7 @@ The following table gives the ports of `core_detect`.
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground | |
 
-Each `level_up` gained three inputs. `force_high` pulls the latch node n1 low and `force_low` pulls n2 low, each with a minimum n-device under full vdd gate drive, at least four times stronger than the latch load. `enable` drives a tail switch of 8 um under both input devices, so that a held latch never fights an input device. The tail switch raises the flip level by 7 mV at most and the delay by up to 0.11 ns. In `piazza_therm` line 0 of both copies takes `force_high` and every other state line, both chop lines and the six trim pins take `force_low`, so the held sensor runs in state 0, unchopped, at trim code 0. The leakage default of `level_up` is unchanged. It still sets the lines until the detector's outputs become valid, which at typical took until vdd reached about 1.6 V on a 20 us ramp and 2.5 V on a 5 us ramp, because the long load charges the sense node slowly. Until then the sensor drew at most 1.2 uA and 5.2 uA.
+Each `level_up` gained three inputs. `force_high` pulls the latch node n1 low and `force_low` pulls n2 low, each with a minimum n-device under full vdd gate drive, at least four times stronger than the latch load. `enable` drives a tail switch of 8 um under both input devices, so that a held latch never fights an input device. The tail switch raises the flip level by 8 mV at most and the propagation delay into 150 fF by up to 0.11 ns (1.51 ns against 1.44 ns for the rising output at slow_cold). In `piazza_therm` line 0 of both copies takes `force_high` and every other state line, both chop lines and the six trim pins take `force_low`, so the held sensor runs in state 0, unchopped, at trim code 0. The leakage default of `level_up` is unchanged. It still sets the lines until the detector's outputs become valid, which at typical took until vdd reached about 1.6 V on a 20 us ramp and 2.5 V on a 5 us ramp, because the long load charges the sense node slowly. Until then the sensor drew at most 1.2 uA and 5.2 uA.
 
 ## 2 Flip level of a shifter
 
@@ -52,7 +52,7 @@ The thresholds were measured on the detector alone in a hand-run testbench, with
 | ff, 3.6 V, -40 C | 0.916 | 0.896 | 20 | 33 | 164 | 0.63 |
 | ss, 3.0 V, 125 C | 0.942 | 0.915 | 26 | 40 | 138 | 0.23 |
 
-Over 17 points of process (tt, ss, ff, sf, fs), vdd (3.0, 3.3, 3.6 V) and temperature (-40, 27, 125 C) the release level lay 49 to 83 mV above the flip level, the margin was at least 30 mV and the headroom at least 22 mV. With vdd_core absent the detector drew 0.07 to 0.8 nA. The current averaged over 1 us rose to 2.6 to 8.3 uA for about a microsecond at each threshold crossing of the 1 mV/us ramp. With the kit's mismatch libraries, 48 detectors at each of ff 3.0 V -40 C, fast_hot and ss 3.6 V -40 C gave a sigma of 3.2 to 3.4 mV on both levels, and the highest release level among them, at ss 3.6 V -40 C, was 1.069 V.
+Over 17 points of process (tt, ss, ff, sf, fs), vdd (3.0, 3.3, 3.6 V) and temperature (-40, 27, 125 C) the release level lay 49 to 83 mV above the flip level, the margin was at least 30 mV and the headroom at least 22 mV. With vdd_core absent the detector drew 0.07 to 0.8 nA at the three sign-off corners. At each threshold crossing of the 1 mV/us ramp its current averaged over 1 us rose to 2.6 to 8.3 uA, at the five points where this was taken, for about a microsecond. With the kit's mismatch libraries, 48 detectors at each of ff 3.0 V -40 C, fast_hot and ss 3.6 V -40 C gave a sigma of 3.2 to 3.4 mV on both levels, and the highest release level among them, at ss 3.6 V -40 C, was 1.069 V.
 
 ## 4 In the sensor
 
