@@ -11,3 +11,5 @@ The detector alone converged, but only after ngspice fell back to source steppin
 ## 3 Fix
 
 The hysteresis now uses the n-switch on the string alone, and the string has 20 devices of 0.5/0.45 um against a 0.6/133 um load. Its release level tracks the flip level of a shifter as closely as the longer strings did, and the branch draws about 1.5 times the current of the 30-device string. In `signoff sim` of the function bench at typical and slow_cold (schematic) the operating point then converged through dynamic gmin stepping, and both runs passed.
+
+The reading and supply benches run the same netlist at other temperatures and supplies. A hand-run copy of the function testbench, stopped just after its operating point, converged at the twelve other points that those benches use (each corner's process at -40, 27 and 125 C on its own vdd, and at 27 C on 3.0 V and 3.6 V), with the detector released and line 0 high at each. The reading and supply benches themselves were not run.
