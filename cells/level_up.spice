@@ -25,7 +25,7 @@ xp_reset n2   n1   vdd  vdd sg13_hv_pmos w=0.3u  l=1.0u  ng=1
 * The input devices share one tail switch, which is off while the detector
 * holds. A forced state then never fights an input device, whose gate may sit
 * anywhere below the release level. Wide so that its drop raises the flip level
-* by 7 mV at most and the delay by 0.1 ns at most.
+* by 8 mV at most and the delay by about 0.1 ns.
 xn_tail  tail enable vss vss sg13_hv_nmos w=8.0u  l=0.45u ng=1
 
 * ------------------------------------------------------------------------------
@@ -36,7 +36,8 @@ xn_tail  tail enable vss vss sg13_hv_nmos w=8.0u  l=0.45u ng=1
 * xn_set and xn_force_high together at every corner, which leaves n1 high as
 * the only operating point, and xn_hold then holds n2 low. Only leakage flows
 * through them, and xn_hold is minimum size because it has only leakage to
-* beat. The detector overrides this default once vdd has passed about 1.6 V.
+* beat. The detector overrides this default once vdd has passed 1.6 to 2.5 V,
+* depending on the speed of its ramp.
 xp_tilt  n1   vdd  vdd vdd sg13_hv_pmos w=20u   l=0.4u  ng=4
 xn_hold  n2   n1   vss vss sg13_hv_nmos w=0.3u  l=0.45u ng=1
 
@@ -45,8 +46,8 @@ xn_hold  n2   n1   vss vss sg13_hv_nmos w=0.3u  l=0.45u ng=1
 * ------------------------------------------------------------------------------
 * Full vdd gate drive against a load device of 0.3/1.0 um, at least four times
 * stronger at every corner, so minimum size keeps the latch nodes light.
-xn_force_high n1 force_high vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xn_force_low  n2 force_low  vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xn_force_high n1 force_high vss vss sg13_hv_nmos w=0.3u  l=0.45u ng=1
+xn_force_low  n2 force_low  vss vss sg13_hv_nmos w=0.3u  l=0.45u ng=1
 
 * ------------------------------------------------------------------------------
 *  Output drivers
