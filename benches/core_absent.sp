@@ -14,10 +14,10 @@ whole sensor with vdd_core absent, held low and ramped slowly
 * vdd comes up with vdd_core at 0 V. vdd_core then sits at 0.75 V, below the
 * level at which a shifter flips, and ramps to the corner value from 80 us to
 * 130 us. The post reads these times.
-* vdd rises in 5 us, because with every line low a slower ramp stalled the
-* self-heating of the core units near zero current at slow_cold, and a faulty
-* detector then ended the run without a figure.
-vsup     vdd_src 0 pwl(0 0 5u {vdd})
+* vdd rises in 1 us. The self-heating of the extracted core units stalled the
+* solver near zero current during slower ramps: at slow_cold with 5 us on the
+* design, and with 20 us on the planted fault, which then gave no figure.
+vsup     vdd_src 0 pwl(0 0 1u {vdd})
 rsup     vdd_src vdd 10
 vcore    core_src 0 pwl(0 0 50u 0 52u 0.75 80u 0.75 130u {vdd_core})
 rcore    core_src vdd_core 10

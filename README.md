@@ -24,17 +24,22 @@ The analog blocks and the sequencer are connected as follows.
  | bias, start-up --> VCP, VCN, op-amp bias, Q3 bias            |    | sequencer (SV)  |
  | OP1 (chopped) --VGP--> P group 8 x 1.0 uA --> A, B', N ref   |<---| Gray count on   |
  |   senses line A and B' (Kelvin)                              | LS | trig rise, copy |
- |   core_switch <--> bjt_core, 8 x npn13G2 (A: 1 unit, B: 7)   | x24| on trig fall,   |
+ |   core_switch <--> bjt_core, 8 x 2 npn13G2 (A: 1 unit, B: 7) | x24| on trig fall,   |
  | N group 8 x 1.0 uA --> discharge bus                         |    | st_r, st_f,     |
  | OP2 (chopped) --VGC--> C group 8 x 1.67 uA --> R_BE, charge  |    | chop_r, chop_f  |
- |   senses Q3 (12 x npn13G2) and the top of R_BE (6-bit trim)  |    +--------^--------+
+ |   senses Q3 (16 x npn13G2) and the top of R_BE (6-bit trim)  |    +--------^--------+
  | charge / discharge bus --phase switches--> C_T 10 pF         |             | trig
  |   idle bus parked on the window centre   C_T --> Schmitt ----+--> level_down --> dcm_out
  +-------------------------------------------------------------+
 ```
 
 Each block is one SPICE subcircuit in `cells/`, with the reason for each size
-beside its device. `cells/piazza_therm.spice` is the top analog netlist. The
+beside its device. `cells/sensor.spice` is the analog sensor, which every DC
+testbench instantiates as it is, and `cells/piazza_therm.spice` is the top
+analog netlist: the 24 level shifters with the vdd_core detector
+(`core_detect`), the sensor, the Schmitt trigger and the down-shifter. Both
+op-amps chop their input pair, folding sinks and mirror on the state's parity.
+`bjt_core` and `resistors` are drawn by the klayout.db scripts in `layout/`. The
 sequencer is `rtl/sequencer.sv`, which runs inside the ngspice transient
 through d_cosim and Verilator. `piazza_therm/readout.py` turns a recorded
 `dcm_out` into t_H, t_L, the averaged duty cycle and the reading.
@@ -67,35 +72,84 @@ record of `dcm_out`, with `--skip-us` set to the time at which rst_n rises.
 
 ## 4 Results
 
-All figures below come from the schematic (no layout is drawn yet), in the
-sign-off run `signoff run signoff/piazza_therm.toml` of this revision, at the
-corners typical (tt, 3.3 V, 27 C), slow_cold (ss with res, cap and hbt wcs,
-3.0 V, -40 C) and fast_hot (ff with res, cap and hbt bcs, 3.6 V, 125 C). The
-following table gives each row of the specification with its worst figure.
+The figures below come from the sign-off run `signoff run
+signoff/piazza_therm.toml` of this revision (schematic, with `bjt_core` and
+`resistors` simulated from their extracted layouts), at the corners typical
+(tt, 3.3 V, 27 C), slow_cold (ss with res, cap and hbt wcs, 3.0 V, -40 C) and
+fast_hot (ff with res, cap and hbt bcs, 3.6 V, 125 C). The following table
+gives each row of the specification and the project's own rows with their
+worst figures.
 
 | Row | Limit | Typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| untrimmed reading error at the corner temperature (C) | +-6 | +0.009 | -0.414 | +1.654 | function |
-| reading error after trim at 27 C, at -40 / 27 / 125 C (C) | +-1.5 | +0.40 / +0.01 / +0.29 | +0.70 / +0.04 / -0.45 | +0.25 / +0.04 / +0.81 | reading |
-| trim code chosen at 27 C | | 32 | 39 | 28 | reading |
-| untrimmed reading at 27 C over 30 mismatch samples, mean + 3 sigma (C) | 1.0 | 0.999 | | | mismatch |
+| untrimmed reading error at the corner temperature (C) | +-6 | -0.032 | -0.442 | +1.644 | function |
+| reading error after trim at 27 C, at -40 / 27 / 125 C (C) | +-1.5 | +0.37 / -0.03 / +0.28 | +0.67 / -0.01 / -0.46 | +0.23 / -0.00 / +0.80 | reading |
+| untrimmed DC error at 27 C and trim code chosen | | -0.081, 32 | -1.299, 39 | +0.710, 28 | reading |
+| untrimmed reading at 27 C over 30 mismatch samples, mean - 3 sigma / mean + 3 sigma (C) | +-1.0 | -0.580 / +0.652 | | | mismatch |
 | chopped PTAT op-amp DC gain, worse chopper state (dB) | >= 74 | 97.8 | 113.5 | 82.9 | opamp |
-| supply sensitivity, 3.0 to 3.6 V at 27 C (C/V) | 0.2 | 0.023 | 0.116 | 0.034 | supply |
-| supply current at 3.3 V, 27 C (uA) | 80 | 69.1 | | | function |
-| eight-period cycle, longest of -40 / 27 / 125 C (us) | 500 | 249.4 | 242.8 | 242.6 | reading |
-| highest collector-emitter voltage of any npn13G2 (V) | 1.5 | 0.72 | 0.80 | 0.59 | startup |
-| start-up settling with reset held, against the live value (us) | 100 | 12.3 | 23.0 | 7.0 | startup |
-| first reading after reset, whole periods 3 to 10 (C) | +-6 (own row) | +0.009 | -0.413 | +1.654 | startup |
+| phase margin of the PTAT loop / CTAT loop, both chopper states (deg) | >= 45 | 70.4 / 65.9 | 71.9 / 69.1 | 69.1 / 64.6 | loop |
+| supply sensitivity, 3.0 to 3.6 V at 27 C (C/V) | 0.2 | 0.029 | 0.119 | 0.026 | supply |
+| supply current at 3.3 V, 27 C (uA) | 80 | 77.1 | | | function |
+| eight-period cycle, longest of -40 / 27 / 125 C (us) | 500 | 249.5 | 242.9 | 242.7 | reading |
+| highest collector-emitter voltage of any npn13G2 (V) | 1.5 | 0.71 | 0.79 | 0.59 | startup |
+| start-up settling with reset held, against the live value (us) | 100 | 14.9 | 25.6 | 8.5 | startup |
+| first reading after reset, whole periods 3 to 10 (C) | +-6 (own row) | -0.032 | -0.442 | +1.644 | startup |
 | distinct DEM states over the averaged periods: rising copy, falling copy in charge, in discharge | 8 (own rows) | 8, 8, 8 | 8, 8, 8 | 8, 8, 8 | function |
-| per-period spread of the readings (C) | | 0.015 | 0.008 | 0.015 | function |
+| highest vdd current with vdd_core absent or at 0.75 V, 1 us average (uA) | 120 (own row) | CORE_T | CORE_S | CORE_F | core_absent |
+| reading over three whole periods after vdd_core ramps up (C) | +-6 (own row) | READ_T | READ_S | READ_F | core_absent |
+| dVBE of each core unit against the other seven, largest deviation from their mean (uV) | 10 (own row) | 0.00 | 0.00 | 0.00 | bjt_core_dvbe |
+| alpha at trim code 32 against the design value (%) | +-0.1 (own row) | 0.000 | 0.000 | 0.000 | resistors_alpha |
+| per-period spread of the readings (C) | | 0.014 | 0.007 | 0.015 | function |
 
 The trimmed errors are drawn in `doc/accuracy.png`, which `doc/plot_accuracy.py`
-makes from the same run. The mismatch row is met by 0.001 C only (mean
-+0.173 C, sigma 0.275 C); its figure is the specification's limit to within the
-uncertainty of 30 samples. At fast_hot the supply current is 93.5 uA, which no
-row judges. The rows of the loop, model, logic and flow benches, the layouts and
-the planted faults are not built yet and stand in `signoff/pending`, with every
-other open item.
+makes from the same run. The mismatch samples' mean is +0.036 C and their sigma
+0.205 C. The same bench without mismatch reads -0.081 C, so the second-order
+DEM term moves the mean by +0.12 C (+0.19 C in the first cut, whose core units
+were single npn13G2). The per-period spread of the mismatch samples is 11.3 to
+47.4 C, which DEM and chopping cancel in the eight-period average. At fast_hot
+the supply current is 105.2 uA, which no row judges. The rows of the model,
+logic and flow benches and the two planted faults that they need are not built
+yet and stand in `signoff/pending`.
+
+### 4.1 Drawn blocks
+
+Both drawn blocks pass their own configurations of kind `analog`
+(`signoff/bjt_core.toml` and `signoff/resistors.toml`) with zero DRC errors, an
+LVS match and capacitance-only extraction. The following table gives their
+sizes from the sign-off run.
+
+| Block | Contents | Size (um) | Area (um2) |
+|---|---|---|---|
+| bjt_core | 4 x 8 npn13G2 in a common-centroid checkerboard (8 core units of 2, Q3 of 16), ring of 28 tied dummies | 59.0 x 48.4 | 2848 |
+| resistors | 35 rppd units of 3 x 148 um (R_PTAT spread at slots 6, 14, 22, 30), dummies at both ends, head and trim segments | 163.0 x 168.8 | 27514 |
+
+`doc/layout_bjt_core.png` and `doc/layout_resistors.png` show them
+(`klayout -zz -rd cell=NAME -r doc/plot_layout.py` after `make layout`). The
+planted layout fault, a base track of the core moved onto its neighbour's
+collector track, is caught by LVS.
+
+### 4.2 Crossings
+
+The shortest benches of the blocks were run once outside CI (`make -j3
+crossings`) at the crossings of the specification's ranges: fast and hot at
+the lowest supply (ff, bcs, 3.0 V, 125 C), slow transistors and weak bipolars
+against low passives (ss, hbt wcs, res and cap bcs), and fast transistors and
+strong bipolars against high passives (ff, hbt bcs, res and cap wcs). Slow and
+cold is the sign-off corner slow_cold. The following table gives the figures
+(schematic with the extracted core and resistors).
+
+| Crossing | Op-amp gain (dB) | PTAT / CTAT margin (deg) | Trim code | Error after trim at -40 / 27 / 125 C (C) |
+|---|---|---|---|---|
+| fast_hot_low | 103.9 | 69.1 / 64.7 | 28 | -0.02 to +0.84 |
+| slow_passives_low | 100.3 | 70.0 / 63.1 | 47 | -1.29 to +1.13 |
+| fast_passives_high | 95.4 | 70.8 / 68.5 | CROSS_CODE | CROSS_ERR |
+
+The first run of the reading bench at fast_passives_high stopped with nine
+whole periods in its -40 C record, because the period there was 10 % longer
+than the stop-time estimate fitted at the sign-off corners. Every whole-sensor
+transient now stops at the eleventh rising edge of `dcm_out`, counted in the
+testbench, with the estimate only as a time limit. The start-up and
+core_absent benches were not run at the crossings.
 
 ## 5 Use
 

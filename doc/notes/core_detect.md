@@ -56,7 +56,7 @@ Over 17 points of process (tt, ss, ff, sf, fs), vdd (3.0, 3.3, 3.6 V) and temper
 
 ## 4 In the sensor
 
-The core_absent testbench ramps vdd in 5 us with vdd_core at 0 V, holds vdd_core at 0.75 V from 52 us to 80 us and ramps it to the corner value by 130 us. The following table gives its figures (`signoff sim` of the core_absent bench, schematic).
+The core_absent testbench ramped vdd in 5 us with vdd_core at 0 V, holds vdd_core at 0.75 V from 52 us to 80 us and ramps it to the corner value by 130 us. The following table gives its figures (`signoff sim` of the core_absent bench, schematic).
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -68,7 +68,7 @@ The core_absent testbench ramps vdd in 5 us with vdd_core at 0 V, holds vdd_core
 
 The release in the testbench comes 8 to 18 mV above the static level, because vdd_core ramps at 6.6 to 11 mV/us there. The sensor's first trigger edge comes 75 to 165 us after vdd arrives, while OP2 slews VGC down from the rail, so at typical and slow_cold the testbench's held phase covers the start of the loops but not a held oscillation. At fast_hot the held sensor starts to oscillate at 75 us and draws about 107 uA, as much as in operation, so the 120 uA limit leaves about 8 % there. A hand-run copy of the testbench at typical, with a 20 us vdd ramp and vdd_core left at 0.75 V until 450 us, oscillated from 129 us in state 0 at a duty cycle of 0.3674 (trim code 0), drew 78.7 uA on average over ten whole periods, and 83.8 uA at most over any 1 us.
 
-With the planted fault, which leaves the force inputs undriven, the same testbench gave 5296 uA at typical, 4604 uA at slow_cold and 5538 uA at fast_hot. With a 20 us vdd ramp the run with the fault stopped at slow_cold on a timestep too small in the self-heating of the core units, before any figure. The 5 us ramp avoids that, and the clean design passed with either ramp.
+With the planted fault, which leaves the force inputs undriven, the same testbench gave 5296 uA at typical, 4604 uA at slow_cold and 5538 uA at fast_hot. With a 20 us vdd ramp the run with the fault stopped at slow_cold on a timestep too small in the self-heating of the core units, before any figure. The 5 us ramp avoided that, and the clean design passed with either ramp on the schematic core. With the extracted core the clean design then stopped in the same way at slow_cold, 1.6 us into the 5 us ramp, in the sign-off run. With a 1 us ramp the clean design passed at the three corners (64.96, 46.79 and 108.49 uA at typical, slow_cold and fast_hot, `signoff sim` of the core_absent bench, extracted core) and the fault failed at all three (5228, 4540 and 5475 uA), so the testbench now ramps vdd in 1 us.
 
 The following table gives the figures of the function and start-up testbenches before and after the detector was added (`signoff sim`, schematic).
 
