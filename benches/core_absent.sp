@@ -7,6 +7,7 @@ whole sensor with vdd_core absent, held low and ramped slowly
 .include $ROOT/cells/piazza_therm.spice
 .include $ROOT/benches/sequencer.inc
 .include $ROOT/benches/stimulus.inc
+.include $ROOT/benches/period_count.inc
 
 * ------------------------------------------------------------------------------
 *  Supplies
@@ -36,22 +37,28 @@ xseq     dcm_out rst_n st_r0 st_r1 st_r2 st_r3 st_r4 st_r5 st_r6 st_r7 chop_r
 +        st_f0 st_f1 st_f2 st_f3 st_f4 st_f5 st_f6 st_f7 chop_f vdd_core 0  sequencer_io
 cload    dcm_out 0 200f   $ timer input and its routing
 
+* rising edges of dcm_out once vdd_core has reached its value
+vcount   count_on 0 pwl(0 0 130u 0 130.01u {vdd_core})
+xcount   dcm_out count_on count 0  period_count level={vdd_core}
+
 .csparam supply = {vdd}
 .csparam rc_corner = {rsh_rppd/260*cap_carea/1.5e-15}
 
 .control
 set num_threads=1
-save i(vsup) v(vdd_core) v(xdut.hold) v(dcm_out)
+save i(vsup) v(vdd_core) v(xdut.hold) v(dcm_out) v(count)
 
-* The sensor's first trigger edge comes 75 to 165 us after vdd arrives, while
-* OP2 slews VGC down from the rail. The run stops 6.5 periods after the ramp,
-* with the period estimated as in the function testbench, which leaves room
-* for the three whole periods that the post reads.
+* The sensor's first trigger edge comes 90 to 185 us after vdd arrives, while
+* OP2 slews VGC down from the rail. The run stops at the fourth rising edge of
+* dcm_out after the ramp, which bounds the three whole periods that the post
+* reads. The time limit allows 6.5 periods of the estimate of the function
+* testbench after the ramp.
 let warm = $temp - 27
 let shape = 1 + 0.55m*(abs(warm) - warm) + 0.2m*(abs(warm) + warm)
 let period = 14.45u*(supply - 1.3)*rc_corner^0.78*shape
-let stop = 130u + 6.5*period
-tran 100n $&stop
+let limit = 130u + 6.5*period
+stop when v(count) > 3.5
+tran 100n $&limit
 wrdata supply.txt i(vsup) v(vdd_core) v(xdut.hold)
 wrdata dcm.txt v(dcm_out)
 

@@ -67,8 +67,15 @@ rises. The sequencer's counter is released on the second rising edge and first
 steps on the third, so whole periods 1 and 2 both run state 0. The first valid
 average is the one over whole periods 3 to 10, and periods 1 and 2 must be
 discarded. From then on any eight consecutive whole periods form a valid
-average. `python3 -m piazza_therm.readout FILE` follows this rule on an ngspice
-record of `dcm_out`, with `--skip-us` set to the time at which rst_n rises.
+average. `build/venv/bin/python3 -m piazza_therm.readout FILE` follows this
+rule on an ngspice record of `dcm_out`, with `--skip-us` set to the time at
+which rst_n rises.
+
+While vdd_core is absent or below the level at which a level shifter can flip
+its latch (about 0.98 V at worst), the vdd_core detector holds the shifters in
+state 0, unchopped, at trim code 0, so the sensor keeps its normal current and
+no npn13G2 is left without a line. The detector lets go between about 0.87 and
+1.0 V, depending on the corner, with about 20 mV of hysteresis.
 
 ## 4 Results
 
@@ -165,20 +172,26 @@ calls through `.ci/run`.
 
     make test
 
-It builds the sequencer for d_cosim, runs the readout tests with pytest, runs
-`signoff run` whole on each configuration in `signoff/`, and prints the open
-list `signoff/pending`.
+Both first create a Python environment in `build/venv` (with numpy, scipy,
+matplotlib and pytest), build the sequencer for d_cosim and draw the two
+blocks into `build/layout`. `make test` then runs the readout and post tests
+with pytest, runs `signoff run` whole on each configuration in `signoff/`, and
+prints the open list `signoff/pending`. `make -j3 crossings` runs the shortest
+benches at the crossings of section 4.2 into `build/crossings`.
 
 ## 6 Tools
 
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). It runs the benches in `benches/` at the corners of
-`signoff/piazza_therm.limits.toml` and holds each figure to its limit. Its last
+`signoff/piazza_therm.limits.toml` and holds each figure to its limit, and it
+checks the drawn blocks with the kit's DRC deck, Magic and Netgen. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the open list `signoff/pending`, which is
 not a sign-off. The project also uses ngspice 45 with the IHP SG13G2 models
-under `$PDK_ROOT`, Verilator (through `ngspice vlnggen`), GNU make, and
-Python 3.11 with numpy, scipy, matplotlib and pytest, which `.ci/run` installs.
+under `$PDK_ROOT`, Verilator (through `ngspice vlnggen`), KLayout, GNU make
+and Python 3 with numpy, scipy, matplotlib and pytest. `.ci/run` installs any
+of the Debian packages that is missing, and `make` installs the Python
+packages into `build/venv`.
 
 ## 7 Simulation time
 
