@@ -173,8 +173,8 @@ severity, its fix and the test or run that covers it.
        start-up bench with ``benches/startup_post.py`` at every corner, and ``tests/test_startup_post.py`` on a dead loop, a
        late start and a stopped oscillator: covered. With the start-up
        pull-down cut as above, the new bench fails at slow_cold because no
-       period follows the release. A planted fault that cuts the start-up:
-       later (``fault_circuit`` in ``signoff/pending``).
+       period follows the release. No planted fault cuts the start-up; the
+       project's circuit fault defeats the vdd_core detector (R14).
    * - S2
      - The counter steps first on the third rising edge of trig after rst_n
        rises. Whole periods 1 and 2 run state 0 of the rising copy, and the
@@ -239,11 +239,16 @@ its severity, its fix and the test or run that covers it.
        leaves the lines in no state on a slow ramp or a sag, and the array
        draws about 4.7 mA.
      - blocks
-     - A vdd_core detector that holds state 0 until a shifter flips at that
-       corner, with hysteresis.
-     - ``core_absent_current`` row of the project, core_absent bench at every
-       corner, and the planted fault that defeats the detector: see the
-       README for its status.
+     - ``core_detect``: a replica of a shifter's input device (a string of 20
+       n-devices) against a replica of its load holds the shifters in state 0
+       until vdd_core is 57 to 68 mV above a shifter's flip level at the three
+       corners, and asserts again 33 to 49 mV above it. A shifter flips at 0.98 V at worst
+       (ss, 3.6 V, -40 C), and the detector lets go below 1.08 V at every
+       point tried.
+     - ``core_absent_current`` and ``core_absent_reading`` rows of the
+       project, core_absent bench at every corner, and the planted fault
+       ``fault_circuit``, which leaves the shifters' force inputs undriven
+       and fails the current row with 4.5 to 5.5 mA: covered.
    * - R15
      - The extracted npn13G2 carry the kit's default self-heating, which the
        schematic had switched off, so the extracted start-up and slow_cold
