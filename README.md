@@ -147,16 +147,22 @@ cold is the sign-off corner slow_cold. The following table gives the figures
 
 | Crossing | Op-amp gain (dB) | PTAT / CTAT margin (deg) | Trim code | Error after trim at -40 / 27 / 125 C (C) |
 |---|---|---|---|---|
-| fast_hot_low | 103.9 | 69.1 / 64.7 | 28 | -0.02 to +0.84 |
-| slow_passives_low | 100.3 | 70.0 / 63.1 | 47 | -1.29 to +1.13 |
-| fast_passives_high | 95.4 | 70.8 / 68.5 | CROSS_CODE | CROSS_ERR |
+| fast_hot_low | 103.9 | 69.1 / 64.7 | 28 | +0.18 / -0.02 / +0.84 |
+| slow_passives_low | 100.3 | 70.0 / 63.1 | 47 | +1.13 / +0.09 / -1.29 |
+| fast_passives_high | 95.4 | 70.8 / 68.5 | 21 | -0.08 / +0.09 / +1.91 |
 
 The first run of the reading bench at fast_passives_high stopped with nine
 whole periods in its -40 C record, because the period there was 10 % longer
 than the stop-time estimate fitted at the sign-off corners. Every whole-sensor
 transient now stops at the eleventh rising edge of `dcm_out`, counted in the
-testbench, with the estimate only as a time limit. The start-up and
-core_absent benches were not run at the crossings.
+testbench, with the estimate only as a time limit, and the second run gave
+the figures above. At fast_passives_high the reading misses the +-1.5 C window
+by 0.41 C at 125 C. The two passives-against-transistors crossings span 3.2 C
+at 125 C, so no VBE3 operating point brings both inside, because an R_BE trim
+cannot remove the PTAT shift of VBE3 that the bipolar and resistor corners set
+(the plan's analysis gave +1.74 C and -1.86 C). The case stands in
+`signoff/pending` with this figure. The start-up and core_absent benches were
+not run at the crossings.
 
 ## 5 Use
 
