@@ -42,7 +42,7 @@ def main():
         axes.axhline(bound, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("reading error after trim (C)")
-    axes.set_title("Eight-period reading, schematic, reading bench", fontsize=9)
+    axes.set_title("Eight-period reading, extracted core and resistors, reading bench", fontsize=9)
     axes.set_ylim(-2.0, 2.0)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)

@@ -102,8 +102,8 @@ worst figures.
 | start-up settling with reset held, against the live value (us) | 100 | 14.9 | 25.6 | 8.5 | startup |
 | first reading after reset, whole periods 3 to 10 (C) | +-6 (own row) | -0.032 | -0.442 | +1.644 | startup |
 | distinct DEM states over the averaged periods: rising copy, falling copy in charge, in discharge | 8 (own rows) | 8, 8, 8 | 8, 8, 8 | 8, 8, 8 | function |
-| highest vdd current with vdd_core absent or at 0.75 V, 1 us average (uA) | 120 (own row) | CORE_T | CORE_S | CORE_F | core_absent |
-| reading over three whole periods after vdd_core ramps up (C) | +-6 (own row) | READ_T | READ_S | READ_F | core_absent |
+| highest vdd current with vdd_core absent or at 0.75 V, 1 us average (uA) | 120 (own row) | 65.0 | 46.8 | 108.5 | core_absent |
+| reading over three whole periods after vdd_core ramps up (C) | +-6 (own row) | -0.029 | -0.454 | +1.642 | core_absent |
 | dVBE of each core unit against the other seven, largest deviation from their mean (uV) | 10 (own row) | 0.00 | 0.00 | 0.00 | bjt_core_dvbe |
 | alpha at trim code 32 against the design value (%) | +-0.1 (own row) | 0.000 | 0.000 | 0.000 | resistors_alpha |
 | per-period spread of the readings (C) | | 0.014 | 0.007 | 0.015 | function |
@@ -201,40 +201,22 @@ packages into `build/venv`.
 
 ## 7 Simulation time
 
-A whole-sensor transient starts from a converged operating point and runs for
-the first partial period, ten whole periods and a margin: 11.7 periods of an
-estimate fitted to the first-cut periods at the three corners (within 3 % of
-each). Its largest step is 100 ns. Doubling it from 50 ns moved the typical
-reading by 0.0002 C, and halving it with the relative tolerance (25 ns, 5e-5)
-had moved it by 0.0004 C.
+A whole-sensor transient starts from a converged operating point and stops at
+the eleventh rising edge of `dcm_out` after reset (the fourth after the ramp
+in the core_absent bench), counted by a 4-bit counter in the testbench
+(`benches/period_count.inc`). An estimate of the period, fitted to the first
+cut at the three sign-off corners, only sets a time limit of 15 periods. The
+largest step is 100 ns, because 200 ns stopped on a timestep too small in the
+extracted core (doc/notes). One such transient took about 4 to 6 CPU minutes
+on this machine's ngspice 45, depending on the load.
 
-The ngspice 45 build that CI runs is several times slower than the build used
-while designing. For the first three periods of the typical function transient,
-with the same 13 108 Newton iterations, it took 198.7 s of analysis time
-against 36.4 s (5.5 times). The following table gives the user CPU time of
-`signoff sim` for the function bench alone, with four such runs side by side
-on 8 cores.
-
-| Corner | Design build (CPU) | CI build (CPU) | Budget |
-|---|---|---|---|
-| typical | 183 s | 689 s | 180 s |
-| slow_cold | 188 s | not run alone | 300 s |
-| fast_hot | 190 s | not run alone | 300 s |
-
-With the design build the typical transient exceeds its budget by 3 s (2 %);
-a deck that differed only in its stop time (350 us against 338 us) took 161 s
-with one other run beside it, so the figure moves by about 10 % with the load
-of the machine. With the CI build no transient meets its budget. Most of the
-time goes to the few hundred nanoseconds after each trigger edge, when the
-sequencer lines, 18 level shifters and both loops settle at steps of about
-10 ps. Each whole-sensor bench therefore has its own time-out in the sign-off
-configuration (90 minutes for function and supply, 150 for start-up, 180 for
-reading), against the 30 minutes that a run is otherwise given.
-
-The whole sign-off run took 13 min 37 s of wall time on 8 cores with the
-design build. A clean-clone CI run with an empty HOME and the CI build of
-ngspice took 2481 s (41 min) on 8 cores, of which the sign-off run took
-2454 s, and ended SIGNOFF OPEN with the same figures. Its longest runs took
-10 minutes (function), 19 (supply, two transients side by side), 21
-(start-up) and 30 (reading, two transients in series), because the command
-benches start more ngspice processes than there are cores.
+A clean-clone run of `.ci/run` with an empty HOME took 2005 s (33 min) of wall
+time and 212 CPU minutes on 8 cores, with this machine's ngspice, and ended
+with rc 0: SIGNOFF PASS for bjt_core and resistors and SIGNOFF OPEN for
+piazza_therm, whose spec group took 1696 s and its planted fault 249 s. It
+exceeds the 30-minute aim because the sign-off holds 27 whole-sensor
+transients (function 3, start-up 3, reading 9, supply 6, core_absent 3 and the
+fault's 3) and 30 mismatch samples. The ngspice build that CI runs was not
+available here. The first cut's landing took 3.8 times as long in CI as on a
+clean clone here, and at that ratio this revision would take about two hours,
+beyond the 60-minute bound. That was not measured.
