@@ -74,8 +74,8 @@ which rst_n rises.
 While vdd_core is absent or below the level at which a level shifter can flip
 its latch (about 0.98 V at worst), the vdd_core detector holds the shifters in
 state 0, unchopped, at trim code 0, so the sensor keeps its normal current and
-no npn13G2 is left without a line. The detector lets go between about 0.87 and
-1.0 V, depending on the corner, with about 20 mV of hysteresis.
+no npn13G2 is left without a line. The detector lets go between about 0.82 and
+1.03 V, depending on the corner, with about 20 mV of hysteresis.
 
 ## 4 Results
 
