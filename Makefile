@@ -74,10 +74,10 @@ typical: venv cosim layout
 #  Crossings of process, supply and temperature
 # ------------------------------------------------------------------------------
 # Too long for CI. Slow and cold is the sign-off corner slow_cold. Each run's
-# log holds its figures and rows, a failed run included; run with make -j4.
+# log holds its figures and rows, a failed run included; run with make -j3.
 
 CROSSINGS        := fast_hot_low slow_passives_low fast_passives_high
-CROSSING_BENCHES := opamp loop startup reading
+CROSSING_BENCHES := opamp loop startup core_absent reading
 CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
 
 crossings: $(CROSSING_RUNS)

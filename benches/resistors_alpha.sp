@@ -7,13 +7,12 @@ resistors_alpha: alpha = R_BE/R_PTAT of the resistors block at trim code 32
 * trim switches short bits 4..0, so tap5..tap1 are tied to vss here and only
 * the bit-5 segment is in series with the 31 units.
 *
-* The design value is not typed in. The kit's rppd is not linear in its length:
-* each segment has two heads of fixed resistance (rz) whose corner spread and
-* temperature coefficient differ from the sheet's, so the schematic's alpha
-* moves a little with the corner and the temperature (run with --schematic).
-* A reference copy of the schematic's segments, built here from the kit's rppd
-* with the lengths of cells/resistors.spice and biased alike, gives alpha_design
-* at the corner being run; on the schematic alpha_error_pct is then zero.
+* The design value is not typed in. Each rppd segment has two heads of fixed
+* resistance whose corner spread and temperature coefficient differ from the
+* sheet's, so alpha moves a little with corner and temperature. One kit rppd
+* of each of the three lengths, at its string's current, gives the design
+* value at the corner being run from the segment counts of cells/resistors.spice
+* (R_PTAT four units and a head, R_BE 31 units and the bit-5 segment).
 
 .options reltol=1e-7 abstol=1e-16 vntol=1e-10
 
@@ -36,48 +35,16 @@ vt2   tap2 vss 0
 vt1   tap1 vss 0
 
 * ------------------------------------------------------------------------------
-*  Reference: the schematic's segments at code 32, from the kit's rppd
+*  Reference segments
 * ------------------------------------------------------------------------------
-vlbr  ref_lb 0 {v_line_b}
-ipr   0 ref_bp {i_ptat}
-vrber ref_rbe 0 {v_rbe}
-xref_p0  ref_bp ref_p1 0 rppd w=3u l=148u
-xref_p1  ref_p1 ref_p2 0 rppd w=3u l=148u
-xref_p2  ref_p2 ref_p3 0 rppd w=3u l=148u
-xref_p3  ref_p3 ref_p4 0 rppd w=3u l=148u
-xref_p4  ref_p4 ref_lb 0 rppd w=3u l=1.33u
-xref_b0  ref_rbe ref_b1 0 rppd w=3u l=148u
-xref_b1  ref_b1 ref_b2 0 rppd w=3u l=148u
-xref_b2  ref_b2 ref_b3 0 rppd w=3u l=148u
-xref_b3  ref_b3 ref_b4 0 rppd w=3u l=148u
-xref_b4  ref_b4 ref_b5 0 rppd w=3u l=148u
-xref_b5  ref_b5 ref_b6 0 rppd w=3u l=148u
-xref_b6  ref_b6 ref_b7 0 rppd w=3u l=148u
-xref_b7  ref_b7 ref_b8 0 rppd w=3u l=148u
-xref_b8  ref_b8 ref_b9 0 rppd w=3u l=148u
-xref_b9  ref_b9 ref_b10 0 rppd w=3u l=148u
-xref_b10  ref_b10 ref_b11 0 rppd w=3u l=148u
-xref_b11  ref_b11 ref_b12 0 rppd w=3u l=148u
-xref_b12  ref_b12 ref_b13 0 rppd w=3u l=148u
-xref_b13  ref_b13 ref_b14 0 rppd w=3u l=148u
-xref_b14  ref_b14 ref_b15 0 rppd w=3u l=148u
-xref_b15  ref_b15 ref_b16 0 rppd w=3u l=148u
-xref_b16  ref_b16 ref_b17 0 rppd w=3u l=148u
-xref_b17  ref_b17 ref_b18 0 rppd w=3u l=148u
-xref_b18  ref_b18 ref_b19 0 rppd w=3u l=148u
-xref_b19  ref_b19 ref_b20 0 rppd w=3u l=148u
-xref_b20  ref_b20 ref_b21 0 rppd w=3u l=148u
-xref_b21  ref_b21 ref_b22 0 rppd w=3u l=148u
-xref_b22  ref_b22 ref_b23 0 rppd w=3u l=148u
-xref_b23  ref_b23 ref_b24 0 rppd w=3u l=148u
-xref_b24  ref_b24 ref_b25 0 rppd w=3u l=148u
-xref_b25  ref_b25 ref_b26 0 rppd w=3u l=148u
-xref_b26  ref_b26 ref_b27 0 rppd w=3u l=148u
-xref_b27  ref_b27 ref_b28 0 rppd w=3u l=148u
-xref_b28  ref_b28 ref_b29 0 rppd w=3u l=148u
-xref_b29  ref_b29 ref_b30 0 rppd w=3u l=148u
-xref_b30  ref_b30 ref_t6 0 rppd w=3u l=148u
-xref_t5  ref_t6 0 0 rppd w=3u l=151.6u
+iru   0 ref_unit {i_ptat}
+xru   ref_unit 0 0 rppd w=3u l=148u
+irh   0 ref_head {i_ptat}
+xrh   ref_head 0 0 rppd w=3u l=1.33u
+irb   0 ref_be {v_rbe/409.9k}
+xrb   ref_be 0 0 rppd w=3u l=148u
+irt   0 ref_bit5 {v_rbe/409.9k}
+xrt   ref_bit5 0 0 rppd w=3u l=151.6u
 
 .control
 set num_threads=1
@@ -86,8 +53,8 @@ op
 let r_ptat = (v(node_bp) - v(line_b)) / @ip[dc]
 let r_be = v(rbe_top) / -i(vrbe)
 let alpha = r_be / r_ptat
-let r_ptat_ref = (v(ref_bp) - v(ref_lb)) / @ipr[dc]
-let r_be_ref = v(ref_rbe) / -i(vrber)
+let r_ptat_ref = 4*v(ref_unit)/@iru[dc] + v(ref_head)/@irh[dc]
+let r_be_ref = 31*v(ref_be)/@irb[dc] + v(ref_bit5)/@irt[dc]
 let alpha_design = r_be_ref / r_ptat_ref
 let alpha_error_pct = 100 * (alpha / alpha_design - 1)
 let r_ptat_kohm = r_ptat / 1k

@@ -105,7 +105,7 @@ worst figures.
 | highest vdd current with vdd_core absent or at 0.75 V, 1 us average (uA) | 120 (own row) | 65.0 | 46.8 | 108.5 | core_absent |
 | reading over three whole periods after vdd_core ramps up (C) | +-6 (own row) | -0.029 | -0.454 | +1.642 | core_absent |
 | dVBE of each core unit against the other seven, largest deviation from their mean (uV) | 10 (own row) | 0.00 | 0.00 | 0.00 | bjt_core_dvbe |
-| alpha at trim code 32 against the design value (%) | +-0.1 (own row) | 0.000 | 0.000 | 0.000 | resistors_alpha |
+| alpha at trim code 32 against the design value (%) | +-0.1 (own row) | -0.0001 | -0.0001 | -0.0001 | resistors_alpha |
 | per-period spread of the readings (C) | | 0.014 | 0.007 | 0.015 | function |
 
 The trimmed errors are drawn in `doc/accuracy.png`, which `doc/plot_accuracy.py`
@@ -133,7 +133,10 @@ sizes from the sign-off run.
 `doc/layout_bjt_core.png` and `doc/layout_resistors.png` show them
 (`klayout -zz -rd cell=NAME -r doc/plot_layout.py` after `make layout`). The
 planted layout fault, a base track of the core moved onto its neighbour's
-collector track, is caught by LVS.
+collector track, is caught by LVS. The alpha row's design value comes from one
+kit rppd of each segment length, so the row reads -0.0001 % on the schematic
+and on the layout alike (`signoff run signoff/resistors.toml` after this
+change).
 
 ### 4.2 Crossings
 

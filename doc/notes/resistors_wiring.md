@@ -25,5 +25,5 @@ Stubs as wide as the rppd head (2.96 um), Metal2 tracks 2.5 um (R_BE) and
 Metal1 plates across the heads of neighbours. With "rc" the row reads
 -0.0135 % (typical), -0.0121 % (slow_cold) and -0.0153 % (fast_hot):
 R_PTAT +11 Ohm and R_BE +34 Ohm over the schematic. The committed row runs on
-the "c" extraction and reads about 1e-9 %, so it stays blind to the wiring;
+the "c" extraction and reads about -0.0001 %, so it stays blind to the wiring;
 only an "rc" run shows it.
