@@ -66,30 +66,48 @@ def idle_bipolars(netlist):
     return names
 
 
-def deck(template, temp, vdd, code):
+MISMATCH_SECTIONS = r"(?m)^(\.lib \S+ (?:mos_\w\w|res_\w+|cap_\w+|hbt_\w+))$"
+
+
+def deck(template, temp, vdd=None, code=None, core=None, seed=None):
+    """A runnable deck: the corner's header, the netlist and the testbench.
+
+    temp, vdd and code replace the corner's temperature, supply and the
+    testbench's trim code where given. core is the instance path of bjt_core,
+    whose dummies start off at the marked line. A seed loads the kit's
+    mismatch sections and draws that sample.
+    """
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
     if vdd is not None:
         header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd:g}", header)
+    if seed is not None:
+        header, count = re.subn(MISMATCH_SECTIONS, r"\1_mismatch", header)
+        if count != 5:
+            raise RunError(f"the header names {count} of the five model sections with mismatch")
+        header, count = re.subn(r"(?m)^\.option seed=\d+", f".option seed={seed}", header)
+        if count != 1:
+            raise RunError("the header sets no seed to replace")
     body = inline(template.read_text())
     title, _, body = body.partition("\n")
-    body, count = re.subn(r"(?m)^\.param trim_code = \d+$", f".param trim_code = {code}", body)
-    if count != 1:
-        raise RunError(f"{template.name} sets the trim code {count} times, not once")
-    if template == DC:
+    if code is not None:
+        body, count = re.subn(r"(?m)^\.param trim_code = \d+$", f".param trim_code = {code}", body)
+        if count != 1:
+            raise RunError(f"{template.name} sets the trim code {count} times, not once")
+    if core is not None:
         idle = idle_bipolars(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        start_off = "".join(f"\\g<1>alter @q.xs.xcore.{name}.qnpn13g2[off] = 1\n" for name in idle)
+        start_off = "".join(f"\\g<1>alter @q.{core}.{name}.qnpn13g2[off] = 1\n" for name in idle)
         body, count = re.subn(r"(?m)^(\s*)\* idle npn13G2 start off\n", start_off, body)
         if count != 1:
             raise RunError(f"{template.name} marks the start of its operating points {count} times, not once")
     return f"{title}\n{header}.include {os.environ['SIGNOFF_NETLIST']}\n{body}\n.end\n"
 
 
-def run_ngspice(name, template, temp, vdd, code):
+def run_ngspice(name, template, temp, vdd=None, code=None, core=None, seed=None):
     """One ngspice run in a folder of its own; returns the folder and its log."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(template, temp, vdd, code))
+    (folder / "run.sp").write_text(deck(template, temp, vdd, code, core, seed))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
@@ -112,7 +130,7 @@ def transient(name, temp, vdd=None, code=MID_CODE):
 
 def dc_figures(name, temp, code):
     """error_c and spread_c of the DC testbench over the eight states."""
-    _, text = run_ngspice(name, DC, temp, None, code)
+    _, text = run_ngspice(name, DC, temp, None, code, core="xs.xcore")
     figures = {}
     for figure in ("error_c", "spread_c"):
         found = re.findall(rf"(?m)^{figure} = (\S+)$", text)
