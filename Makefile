@@ -14,7 +14,7 @@ VENV      := build/venv
 PYTHON    := $(VENV)/bin/python3
 PACKAGES  := numpy scipy matplotlib pytest
 
-.PHONY: all venv cosim layout typical crossings test pytest signoff clean
+.PHONY: all venv cosim layout typical logic crossings test pytest signoff clean
 
 all: venv cosim layout
 
@@ -69,6 +69,14 @@ build/layout/%.gds: layout/%.py
 typical: venv cosim layout
 	rm -rf build/typical
 	signoff sim signoff/piazza_therm.toml function --corner typical --out build/typical
+
+# ------------------------------------------------------------------------------
+#  Sequencer logic
+# ------------------------------------------------------------------------------
+# Verilator bench and Icarus reset test, run in build/logic.
+
+logic: venv
+	$(PYTHON) benches/logic.py
 
 # ------------------------------------------------------------------------------
 #  Crossings of process, supply and temperature
