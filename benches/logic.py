@@ -78,7 +78,7 @@ def verilator_bench(folder):
     build = folder / "sequencer_tb_obj"
     shutil.rmtree(build, ignore_errors=True)
     run(["verilator", "--binary", "--timing", "--timescale", "1ns/1ps",
-         "--no-sched-zero-delay", "--build-jobs", str(BUILD_JOBS),
+         "--build-jobs", str(BUILD_JOBS),
          "-Mdir", str(build), "--top-module", "sequencer_tb", "-o", "sequencer_tb",
          str(RTL), str(BENCH)],
         folder, "sequencer_tb_build.log", BUILD_SECONDS)

@@ -150,10 +150,12 @@ module sequencer_tb;
     //  Reset and release
     // -------------------------------------------------------------------------
 
+    // The offset is counted out in 1 ns steps because Verilator schedules a
+    // variable delay as a possible #0 and warns.
     task automatic wait_level(bit high, int offset);
         if (high) @(posedge trig);
         else      @(negedge trig);
-        #offset;
+        repeat (offset) #1;
     endtask
 
     task automatic assert_reset();

@@ -114,9 +114,9 @@ makes from the same run. The mismatch samples' mean is +0.036 C and their sigma
 DEM term moves the mean by +0.12 C (+0.19 C in the first cut, whose core units
 were single npn13G2). The per-period spread of the mismatch samples is 11.3 to
 47.4 C, which DEM and chopping cancel in the eight-period average. At fast_hot
-the supply current is 105.2 uA, which no row judges. The rows of the model,
-logic and flow benches and the two planted faults that they need are not built
-yet and stand in `signoff/pending`.
+the supply current is 105.2 uA, which no row judges. The rows of the model
+and flow benches and the planted fault of the model are not built yet and
+stand in `signoff/pending`.
 
 ### 4.1 Drawn blocks
 
@@ -196,6 +196,13 @@ with pytest, runs `signoff run` whole on each configuration in `signoff/`, and
 prints the open list `signoff/pending`. `make -j3 crossings` runs the shortest
 benches at the crossings of section 4.2 into `build/crossings`.
 
+The sequencer alone is checked by the following command, which builds and
+runs the Verilator testbench against a reference model of the eight-state
+sequence and the Icarus Verilog reset test in `build/logic`, and prints the
+sum of their failed checks (`failures`).
+
+    make logic
+
 ## 6 Tools
 
 The project needs `signoff`, the sign-off command installed on the machine
@@ -205,7 +212,8 @@ checks the drawn blocks with the kit's DRC deck, Magic and Netgen. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the open list `signoff/pending`, which is
 not a sign-off. The project also uses ngspice 45 with the IHP SG13G2 models
-under `$PDK_ROOT`, Verilator (through `ngspice vlnggen`), KLayout, GNU make
+under `$PDK_ROOT`, Verilator (through `ngspice vlnggen` and for the logic
+bench), Icarus Verilog, KLayout, GNU make
 and Python 3 with numpy, scipy, matplotlib and pytest. `.ci/run` installs any
 of the Debian packages that is missing, and `make` installs the Python
 packages into `build/venv`.
