@@ -14,7 +14,7 @@ VENV      := build/venv
 PYTHON    := $(VENV)/bin/python3
 PACKAGES  := numpy scipy matplotlib pytest
 
-.PHONY: all venv cosim layout typical crossings test pytest signoff clean
+.PHONY: all venv cosim layout typical crossings flow test pytest signoff clean
 
 all: venv cosim layout
 
@@ -87,6 +87,15 @@ build/crossings/%.log: venv cosim layout
 	@mkdir -p build/crossings
 	signoff sim crossings/crossings.toml $(subst .,,$(suffix $*)) --corner $(basename $*) \
 		--out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
+
+# ------------------------------------------------------------------------------
+#  Sequencer through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+# Runs in build/flow and prints the violation count and the worst setup and
+# hold slacks.
+
+flow: venv
+	$(PYTHON) flow/run.py
 
 # ------------------------------------------------------------------------------
 #  Tests and sign-off

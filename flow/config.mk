@@ -62,5 +62,5 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export SEQUENCER_SDC         = $(SDC_FILE)
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/constraints_again.tcl
 
-export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
-export OR_SEED       = 7
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export OR_SEED    = 7
