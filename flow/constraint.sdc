@@ -27,14 +27,15 @@ set_timing_derate -late  1.05
 # ------------------------------------------------------------------------------
 #  Inputs
 # ------------------------------------------------------------------------------
-# Both inputs come through level_down shifters, whose n-type output stage is
-# taken to give 1 ns edges.
+# trig comes from the level_down shifter, whose n-type output stage is taken
+# to give 1 ns edges, and rst_n from the controller's core logic, taken alike.
 
 set_input_transition 1.0 [all_inputs]
 
 # rst_n is released by the controller at any time against trig, and
-# reset_sync retimes the release. The port keeps a 10 ns bound from the
-# controller to the synchroniser, and its removal check is dropped.
+# reset_sync retimes the release, so its removal check is dropped. The path
+# keeps a 10 ns bound, of which 2 ns are taken for the controller's register
+# and wire.
 set_input_delay -clock trig 2.0 [get_ports rst_n]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
