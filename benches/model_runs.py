@@ -76,17 +76,25 @@ def table(folder, file, columns, shape):
     return [data[:, 2 * index + 1].reshape(shape) for index in range(columns)]
 
 
-SPREAD = ("unit_vbe", "vbe3", "alpha", "op_errors", "q3_ratio", "feed_ratio", "charge_ratio", "discharge_ratio")
+SPREAD = ("unit_vbe", "op_errors", "others")
+OTHERS = ("vbe3", "alpha", "q3_ratio", "feed_ratio", "charge_ratio", "discharge_ratio")
 TEMPS = np.arange(-40.0, 125.1, 5.0)
 CURRENT_POINTS = 21
 SHIFT_POINTS = 3
 BUS_VOLTAGE = np.arange(0.5, 3.01, 0.1)
 CODES = 64
+MODEL_SAMPLES = 200
+MODEL_SEED = 1
+FIRST_SAMPLES = 30
 
 
 def spread(name, seed):
     _, text = block(name, "spread.sp", core="xcore", seed=seed)
-    return figures(text, SPREAD, name)
+    found = figures(text, SPREAD, name)
+    if found["unit_vbe"].size != 8 or found["op_errors"].size != 8 or found["others"].size != len(OTHERS):
+        raise RunError(f"{name}: the mismatch figures have the wrong lengths")
+    found.update(zip(OTHERS, found.pop("others")[:, None]))
+    return found
 
 
 def transient(name):
@@ -174,7 +182,10 @@ def sigmas(results, blocks):
         values = np.array([run[key][0] for run in runs])
         return float(np.std(np.log(values) if log else values, ddof=1))
 
+    # each op-amp in both chopper states: chop 0 first, then chop 1
     errors = np.array([run["op_errors"] for run in runs])
+    ptat = np.concatenate([errors[:, [0, 4]], errors[:, [5, 1]]])
+    ctat = np.concatenate([errors[:, [2, 6]], errors[:, [7, 3]]])
     p_unit = sigma("feed_ratio") / np.sqrt(2)
     return model.Sigmas(
         core_unit=core_unit,
@@ -185,11 +196,48 @@ def sigmas(results, blocks):
         n_unit=float(np.sqrt(max(sigma("discharge_ratio")**2 / 2 - p_unit**2, 0.0))),
         c_unit=sigma("charge_ratio") / np.sqrt(2),
         alpha=sigma("alpha"),
-        ptat_chopped=float(np.std((errors[:, 0] - errors[:, 1]) / 2, ddof=1)),
-        ptat_residual=float(np.std((errors[:, 0] + errors[:, 1]) / 2, ddof=1)),
-        ctat_chopped=float(np.std((errors[:, 2] - errors[:, 3]) / 2, ddof=1)),
-        ctat_residual=float(np.std((errors[:, 2] + errors[:, 3]) / 2, ddof=1)),
+        ptat_chopped=float(np.std((ptat[:, 0] - ptat[:, 1]) / 2, ddof=1)),
+        ptat_residual=float(np.std((ptat[:, 0] + ptat[:, 1]) / 2, ddof=1)),
+        ctat_chopped=float(np.std((ctat[:, 0] - ctat[:, 1]) / 2, ddof=1)),
+        ctat_residual=float(np.std((ctat[:, 0] + ctat[:, 1]) / 2, ddof=1)),
     ), float(np.std([run["vbe3"][0] for run in runs], ddof=1) / slope)
+
+
+# ------------------------------------------------------------------------------
+#  Sweeps and mismatch samples
+# ------------------------------------------------------------------------------
+
+def write_sweeps(folder, blocks, code):
+    """Reading against temperature, trimmed and at mid code, and the reading at 27 C against code."""
+    trimmed = model.periods(blocks, TEMPS, codes=(code,))
+    untrimmed = model.periods(blocks, TEMPS)
+    duty = trimmed.duty.mean(axis=0)[:, 0]
+    lines = ["temp_c,duty,reading_c,error_c,untrimmed_error_c"]
+    for temp, value, reading, mid in zip(TEMPS, duty, trimmed.average[:, 0], untrimmed.average[:, 0]):
+        lines.append(f"{temp:g},{value:.6f},{reading:.4f},{reading - temp:.4f},{mid - temp:.4f}")
+    (folder / "model_sweep.csv").write_text("\n".join(lines) + "\n")
+
+    codes = np.arange(CODES)
+    readings = model.periods(blocks, [model.TRIM_TEMP], codes=codes).average[0]
+    lines = ["code,reading_c,error_c"] + [f"{code},{value:.4f},{value - model.TRIM_TEMP:.4f}"
+                                          for code, value in zip(codes, readings)]
+    (folder / "model_trim.csv").write_text("\n".join(lines) + "\n")
+
+
+def mismatch_samples(folder, blocks, sigma, count=MODEL_SAMPLES):
+    """Untrimmed error at 27 C, trim code, worst trimmed error and per-period spread of each sample."""
+    generator = np.random.default_rng(MODEL_SEED)
+    rows = []
+    for index in range(count):
+        sample = sigma.draw(generator)
+        untrimmed = model.periods(blocks, [model.TRIM_TEMP], sample)
+        code, errors = model.trimmed_errors(blocks, TEMPS, sample)
+        rows.append((index + 1, float(untrimmed.average[0, 0]) - model.TRIM_TEMP, code,
+                     float(np.max(np.abs(errors))), float(untrimmed.spread[0, 0])))
+    lines = ["sample,untrimmed_error_c,code,trimmed_error_c,spread_c"]
+    lines += [f"{number},{error:.4f},{code},{worst:.4f},{spread:.4f}" for number, error, code, worst, spread in rows]
+    (folder / "model_samples.csv").write_text("\n".join(lines) + "\n")
+    return np.array([row[1:] for row in rows])
 
 
 # ------------------------------------------------------------------------------
@@ -222,6 +270,26 @@ def main():
     _, errors = model.trimmed_errors(blocks, TEMPS)
     print(f"nominal_trimmed_error_c = {np.max(np.abs(errors)):.4f}   (model, -40 to 125 C, no mismatch)")
     print(f"ptat_gain_db = {20*np.log10(np.interp(AGREEMENT_TEMP, TEMPS, blocks.gain_ptat)):.2f}   (model's OP1, 27 C)")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    write_sweeps(folder, blocks, code)
+    if not samples:
+        print("note: the model's mismatch samples run at typical only, where its row is judged")
+        return 0
+
+    sigma, q3_direct = sigmas(results, blocks)
+    for name, value in vars(sigma).items():
+        unit = "uv" if "chopped" in name or "residual" in name else "pct"
+        scale = 1e6 if unit == "uv" else 100
+        print(f"sigma_{name}_{unit} = {value*scale:.4f}   (block runs, {len(SEEDS)} seeds)")
+    print(f"sigma_q3_direct_pct = {q3_direct*100:.4f}   (Q3 VBE over the seeds; not used)")
+    table_ = mismatch_samples(folder, blocks, sigma)
+    untrimmed, worst, spread_ = table_[:, 0], table_[:, 2], table_[:, 3]
+    first = untrimmed[:FIRST_SAMPLES]
+    print(f"model_mean_minus_3sigma_c = {first.mean() - 3*first.std(ddof=1):.4f}   (first {FIRST_SAMPLES} samples, 27 C)")
+    print(f"model_mean_plus_3sigma_c = {first.mean() + 3*first.std(ddof=1):.4f}   (first {FIRST_SAMPLES} samples, 27 C)")
+    print(f"model_sigma_c = {untrimmed.std(ddof=1):.4f}   ({MODEL_SAMPLES} samples, 27 C)")
+    print(f"model_spread_max_c = {spread_.max():.4f}   (per-period, {MODEL_SAMPLES} samples, 27 C)")
+    print(f"trimmed_error_c = {worst.max():.4f}   (model, worst of {MODEL_SAMPLES} samples, -40 to 125 C)")
     return 0
 
 

@@ -80,11 +80,14 @@ vdd    vdd   0  {vdd}
 vss    vss   0  0
 
 * chopper lines through the level shifter's output resistance
-vhigh  high  0  {vdd}
-rc0    vss   c0    2k
-rcb0   high  cb0   2k
-rc1    high  c1    2k
-rcb1   vss   cb1   2k
+vc0    dc0   0  0
+rc0    dc0   c0    2k
+vcb0   dcb0  0  {vdd}
+rcb0   dcb0  cb0   2k
+vc1    dc1   0  {vdd}
+rc1    dc1   c1    2k
+vcb1   dcb1  0  0
+rcb1   dcb1  cb1   2k
 
 * bias mirror outputs, 1.0 uA for OP1 and 0.25 uA for OP2
 ibp0   vdd   ibp0  1.0u

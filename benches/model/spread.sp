@@ -40,9 +40,14 @@ ictat  0 rt 1.67u
 
 .control
 set num_threads=1
+
+* Every result lives in the constant plot, which both operating points see.
+let units = vector(8)
+let errors = vector(8)
+let others = vector(6)
+
 * idle npn13G2 start off
 op
-let units = vector(8)
 let units[0] = v(u0)
 let units[1] = v(u1)
 let units[2] = v(u2)
@@ -51,23 +56,30 @@ let units[4] = v(u4)
 let units[5] = v(u5)
 let units[6] = v(u6)
 let units[7] = v(u7)
-let vbe_q3 = v(uq)
-let alpha = v(rt)/1.67u/((v(rp) - v(rl))/1.0u)
-let errors = vector(4)
 let errors[0] = v(xp0.inp) - v(xp0.inm)
 let errors[1] = v(xp1.inp) - v(xp1.inm)
 let errors[2] = v(xc0.inp) - v(xc0.inm)
 let errors[3] = v(xc1.inp) - v(xc1.inm)
-let q3_ratio = i(vq3)/i(vla)
-let feed_ratio = i(vbp)/i(vla)
-let charge_ratio = i(vct)/i(vrbe)
-let discharge_ratio = -i(vpark)/i(vla)
+let others[0] = v(uq)
+let others[1] = v(rt)/1.67u/((v(rp) - v(rl))/1.0u)
+let others[2] = i(vq3)/i(vla)
+let others[3] = i(vbp)/i(vla)
+let others[4] = i(vct)/i(vrbe)
+let others[5] = -i(vpark)/i(vla)
+
+* the same op-amps with their chopper lines swapped
+let high = v(vdd)
+alter vc0 dc = $&high
+alter vcb0 dc = 0
+alter vc1 dc = 0
+alter vcb1 dc = $&high
+op
+let errors[4] = v(xp0.inp) - v(xp0.inm)
+let errors[5] = v(xp1.inp) - v(xp1.inm)
+let errors[6] = v(xc0.inp) - v(xc0.inm)
+let errors[7] = v(xc1.inp) - v(xc1.inm)
+
 echo "unit_vbe = $&units"
-echo "vbe3 = $&vbe_q3"
-echo "alpha = $&alpha"
 echo "op_errors = $&errors"
-echo "q3_ratio = $&q3_ratio"
-echo "feed_ratio = $&feed_ratio"
-echo "charge_ratio = $&charge_ratio"
-echo "discharge_ratio = $&discharge_ratio"
+echo "others = $&others"
 .endc
