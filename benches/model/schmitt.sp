@@ -45,10 +45,8 @@ set num_threads=1
 op
 let top = v(vdd)
 let middle = top/2
-let ramp_end = 10u + 10p*(top - 0.6)/1.67u + 10p*(top - 0.6)/1.0u
 set top = "$&top"
 set middle = "$&middle"
-set ramp_end = "$&ramp_end"
 
 dc vin 0 $top 0.5m
 let threshold_high_v = -1
@@ -83,9 +81,8 @@ meas tran crossing_high when v(in)=$threshold_high rise=1
 meas tran edge_fall when v(trig)=$middle fall=1
 meas tran crossing_low when v(in)=$threshold_low fall=1
 meas tran edge_rise when v(trig)=$middle rise=1
-meas tran park_v avg v(park) from=5u to=$ramp_end
 let measured = (crossing_high gt 0)*(edge_fall gt 0)*(crossing_low gt 0)
-let measured = measured*(edge_rise gt 0)*(park_v gt 0)
+let measured = measured*(edge_rise gt 0)
 if measured eq 1
 else
   echo "error: a transient measure found no event"
@@ -95,6 +92,13 @@ let delay_high_ns = (edge_fall - crossing_high)*1e9
 let delay_low_ns = (edge_rise - crossing_low)*1e9
 set delay_high_ns = "$&delay_high_ns"
 set delay_low_ns = "$&delay_low_ns"
+set edge_rise = "$&edge_rise"
+meas tran park_v avg v(park) from=5u to=$edge_rise
+if park_v gt 0
+else
+  echo "error: no park voltage"
+  quit 1
+end
 set park_v = "$&park_v"
 
 * ------------------------------------------------------------------------------
