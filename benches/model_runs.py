@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sensor_runs  # noqa: E402
-from piazza_therm import model  # noqa: E402
+from piazza_therm import model, noise  # noqa: E402
 
 BLOCKS = ROOT / "benches" / "model"
 SEEDS = range(1, 11)
@@ -101,9 +101,22 @@ def transient(name):
     return sensor_runs.transient(name, AGREEMENT_TEMP)
 
 
+SCHMITT = ("threshold_high_v", "threshold_low_v", "delay_high_ns", "delay_low_ns", "input_noise_uv")
+
+
 def schmitt(name, temp):
     _, text = block(name, "schmitt.sp", temp)
-    return {key: value[0] for key, value in figures(text, ("threshold_high_v", "threshold_low_v"), name).items()}
+    return {key: value[0] for key, value in figures(text, SCHMITT, name).items()}
+
+
+def held_noise(name):
+    folder, text = block(name, "noise.sp", core="xs.xcore")
+    return folder, {key: value[0] for key, value in figures(text, ("charge_ua", "discharge_ua", "duty"), name).items()}
+
+
+def capacitor(name):
+    _, text = block(name, "timing_cap.sp")
+    return figures(text, ("timing_cap_pf",), name)["timing_cap_pf"][0]
 
 
 def run_all(samples):
@@ -113,6 +126,8 @@ def run_all(samples):
         "resistors": (block, "resistors", "resistors.sp"),
         "opamp": (block, "opamp", "opamp.sp"),
         "sources": (block, "sources", "sources.sp"),
+        "noise": (held_noise, "noise"),
+        "capacitor": (capacitor, "capacitor"),
     }
     for temp in SCHMITT_TEMPS:
         jobs[f"schmitt_{temp:g}"] = (schmitt, f"schmitt_{temp:g}", temp)
@@ -240,6 +255,25 @@ def mismatch_samples(folder, blocks, sigma, count=MODEL_SAMPLES):
     return np.array([row[1:] for row in rows])
 
 
+def print_timing_and_noise(results, nominal):
+    """Predicted cycle at 27 C and the resolution estimate from .noise."""
+    trigger = results[f"schmitt_{AGREEMENT_TEMP:g}"]
+    capacitance = results["capacitor"] * 1e-12
+    charge, discharge = float(nominal.charge[:, 0, 0].mean()), float(nominal.discharge[:, 0, 0].mean())
+    period = noise.period_from(charge, discharge, capacitance, trigger["threshold_high_v"], trigger["threshold_low_v"],
+                               trigger["delay_high_ns"] * 1e-9, trigger["delay_low_ns"] * 1e-9)
+    print(f"cycle_us = {8 * period * 1e6:.2f}   (model, 27 C, code {model.MID_CODE}, C_T {results['capacitor']:.3f} pF)")
+
+    folder, held = results["noise"]
+    estimate = noise.resolution(folder / "noise_duty.txt", held["charge_ua"] * 1e-6, held["discharge_ua"] * 1e-6,
+                                capacitance, trigger["threshold_high_v"], trigger["threshold_low_v"],
+                                trigger["input_noise_uv"] * 1e-6, period_s=period,
+                                charge_spectrum=folder / "noise_charge.txt",
+                                discharge_spectrum=folder / "noise_discharge.txt")
+    for line in estimate.lines():
+        print(line)
+
+
 # ------------------------------------------------------------------------------
 #  Figures
 # ------------------------------------------------------------------------------
@@ -270,6 +304,12 @@ def main():
     _, errors = model.trimmed_errors(blocks, TEMPS)
     print(f"nominal_trimmed_error_c = {np.max(np.abs(errors)):.4f}   (model, -40 to 125 C, no mismatch)")
     print(f"ptat_gain_db = {20*np.log10(np.interp(AGREEMENT_TEMP, TEMPS, blocks.gain_ptat)):.2f}   (model's OP1, 27 C)")
+    try:
+        print_timing_and_noise(results, nominal)
+    except noise.NoiseError as error:
+        print(f"model_runs: resolution: {error}", file=sys.stderr)
+        return 1
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     write_sweeps(folder, blocks, code)
     if not samples:

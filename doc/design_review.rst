@@ -39,7 +39,8 @@ its fix.
      - Budget recomputed at the three corners. The crossings are run outside
        CI and listed, because an R_BE trim cannot correct a PTAT shift of VBE3.
      - ``accuracy`` row, reading bench at every corner: covered. Crossing runs
-       of the reading bench: later.
+       of the reading bench (``make crossings``): covered, and the miss at
+       fast_passives_high stands in ``signoff/pending``.
    * - R2
      - The dump node took 8 to 11 uA with nothing holding it, and a fixed park
        voltage against a window centre that moves with vdd gave 0.25 to
@@ -78,8 +79,11 @@ its fix.
      - 3-bit Gray counter with combinational decode, so every register value
        drives exactly one line. Reset is asserted at once and released through
        two flops on trig.
-     - Logic bench with every register state and the reset test: later.
-       Start-up bench with reset released after the settling window: covered
+     - Logic bench (``logic_bench`` row): covered. It holds reset in each of
+       the eight states at both trig levels and checks the release on the
+       second rising edge, and the Icarus reset test fails on any unknown
+       output. The planted fault ``fault_logic`` clocks the falling copy on
+       the rising edge. Start-up bench with reset released after the settling window: covered
        in part, because the release is not aimed at a trig edge yet.
    * - R6
      - The state stepped on the edge that connects the charge bus, so the C
@@ -134,7 +138,7 @@ its fix.
        alone exceeds it.
      - cosmetic
      - Judged at typical over the model's mismatch samples.
-     - Model bench, ``model_accuracy`` row: later.
+     - Model bench, ``model_accuracy`` row (stretch, typical): covered.
 
 3 Second review
 ===============
@@ -277,7 +281,9 @@ its severity, its fix and the test or run that covers it.
      - blocks
      - The model bench runs its own fixed-seed block decks with the mismatch
        libraries and prints the sigmas it used.
-     - Model bench: later (``model`` in ``signoff/pending``).
+     - Model bench: covered. It prints the eleven sigmas it used, from ten
+       seeds of its own block testbench with the kit's mismatch sections, and
+       its 200 samples give ``model_accuracy``.
 
 5 Repairs of the first cut
 ==========================
@@ -302,7 +308,8 @@ repair.
        are separate ports, joined in the top netlist, so the loop bench can
        insert its probe between them.
    * - The sequencer check deck ran in no bench and no target.
-     - It was removed; the logic bench is listed in ``signoff/pending``.
+     - It was removed. The logic bench, a Verilator testbench around a
+       reference model and an Icarus reset test, now checks the sequencer.
    * - On a machine whose ``python3`` is Debian's own, CI stopped at
        ``pip install``.
      - ``make`` creates a virtual environment under ``build/`` for the posts,
