@@ -71,6 +71,8 @@ while phase lt 4
 
     let gain_db = db(gain)
     let gain_deg = 180/pi*cph(gain)
+    * curves for the datasheet
+    wrdata loop_gain_{$loop}_phase{$&phase}.txt gain_db gain_deg
     meas ac crossover_hz when gain_db=0 fall=1
     meas ac crossover_deg find gain_deg at=crossover_hz
     let margin = 180 + crossover_deg
