@@ -14,7 +14,7 @@ VENV      := build/venv
 PYTHON    := $(VENV)/bin/python3
 PACKAGES  := numpy scipy matplotlib pytest
 
-.PHONY: all venv cosim layout typical logic crossings flow test pytest signoff clean
+.PHONY: all venv cosim layout typical logic crossings flow results datasheet test pytest signoff clean
 
 all: venv cosim layout
 
@@ -104,6 +104,37 @@ build/crossings/%.log: venv cosim layout
 
 flow: venv
 	$(PYTHON) flow/run.py
+
+# ------------------------------------------------------------------------------
+#  Results tables and datasheet plots
+# ------------------------------------------------------------------------------
+# Both read a finished sign-off run. The datasheet's simulations are too long
+# for CI, so neither target is part of all or test.
+
+SIGNOFF_RUN    := build/signoff
+SIGNOFF_SPEC   := $(SIGNOFF_RUN)/piazza_therm/spec
+RESULTS_VALUES := $(foreach config,piazza_therm bjt_core resistors,$(SIGNOFF_RUN)/$(config)/spec/values.csv)
+
+results: venv
+	$(PYTHON) doc/results.py $(RESULTS_VALUES)
+
+SHEET_CORNERS := typical slow_cold fast_hot
+SHEET_RUNS    := $(foreach corner,$(SHEET_CORNERS),model_$(corner)) loop_typical startup_typical
+
+datasheet: venv $(foreach run,$(SHEET_RUNS),build/datasheet/$(run).log)
+	$(PYTHON) doc/plot_datasheet.py \
+		$(foreach corner,$(SHEET_CORNERS),--model $(corner)=build/datasheet/model_$(corner)) \
+		--loop build/datasheet/loop_typical --startup build/datasheet/startup_typical \
+		--spec $(SIGNOFF_SPEC)
+
+# A run's log is kept only when signoff sim succeeds. Names are BENCH_CORNER.
+build/datasheet/%.log: venv cosim layout
+	@mkdir -p build/datasheet
+	rm -rf build/datasheet/$*
+	signoff sim signoff/piazza_therm.toml $(firstword $(subst _, ,$*)) \
+		--corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
+		--out build/datasheet/$* > $@.part 2>&1
+	mv $@.part $@
 
 # ------------------------------------------------------------------------------
 #  Tests and sign-off
