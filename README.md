@@ -208,6 +208,22 @@ with pytest, runs `signoff run` whole on each configuration in `signoff/`, and
 prints the open list `signoff/pending`. `make -j3 crossings` runs the shortest
 benches at the crossings of section 4.2 into `build/crossings`.
 
+After a sign-off run, the following command rewrites the results table of
+section 4 and the electrical characteristics of `doc/datasheet.md` from the
+run's `values.csv` files. A row that it cannot place stops it, and neither
+document is then changed.
+
+    make results
+
+The datasheet's plots are drawn by the following command, which is too long
+for CI. It runs the model bench at the three corners and the loop and
+start-up benches at typical into `build/datasheet`, and then draws
+`doc/accuracy_model.png`, `doc/duty.png`, `doc/mismatch.png`,
+`doc/loop_gain.png` and `doc/startup.png` from those runs and from the
+sign-off run in `build/signoff`.
+
+    make datasheet
+
 The sequencer alone is checked by the following command, which builds and
 runs the Verilator testbench against a reference model of the eight-state
 sequence and the Icarus Verilog reset test in `build/logic`, and prints the
