@@ -302,7 +302,7 @@ def plot_loop_gain(args, path):
     magnitude.set_title(f"Loop gain at typical, {SOURCE_TRANSISTORS}", fontsize=8)
     for axes in (magnitude, phase_axes):
         axes.grid(alpha=0.3, which="both")
-    magnitude.legend(fontsize=6)
+    magnitude.legend(fontsize=6, loc="lower left")
     finish(figure, [folder], path)
 
 
@@ -321,7 +321,8 @@ def plot_startup(args, path):
     voltages.set_title(f"Start-up at typical, {SOURCE_TRANSISTORS}", fontsize=8)
     for axes in (voltages, ptat):
         axes.grid(alpha=0.3)
-    voltages.legend(fontsize=7, loc="center right")
+    voltages.set_ylim(top=1.4 * float(vectors["vdd"].max()))
+    voltages.legend(fontsize=7, loc="upper center", ncol=3)
     finish(figure, [folder], path)
 
 
