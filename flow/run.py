@@ -66,7 +66,7 @@ def run_flow(work):
     if env.get("TERM", "dumb") == "dumb":
         env["TERM"] = "xterm"
     command = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={work}", f"NUM_CORES={CORES}", "finish"]
+               f"WORK_HOME={work}", f"NUM_CORES={CORES}", "finish", "drc"]
     log = work / "flow.log"
     with open(log, "w") as stream:
         try:
@@ -95,10 +95,29 @@ def last_count(text, pattern, what):
 #  Violations
 # ------------------------------------------------------------------------------
 # The sum of the detailed router's last violation count (the route log's
-# DRT-0199, whose list is 5_route_drc.rpt) and the net violations of the
-# antenna check that ends the routing step (ANT-0002, whose list is
-# drt_antennas.log). Both lists must exist, and the router's must hold as many
+# DRT-0199, whose list is 5_route_drc.rpt), the net violations of the antenna
+# check that ends the routing step (ANT-0002, whose list is
+# drt_antennas.log) and the rules of the flow's KLayout DRC on the final GDS
+# (6_drc.log). Both lists must exist, and the router's must hold as many
 # entries as its count.
+#
+# The density rules of the DRC deck (global density of Activ, GatPoly,
+# Metal1 to Metal5 and both top metals) judge a whole die, which the chip's own fill
+# meets. A bare 141 um block fails them, so they are printed on their own line
+# and left out of the count.
+
+DENSITY_RULE = re.compile(r"^(\w*Fil\.\S+|M\d\.j/k|TM\d\.c/d)$")
+
+
+def drc_counts(work):
+    log = read_report(work / "logs" / DESIGN / "6_drc.log")
+    rules = {rule: int(count) for rule, count in re.findall(r"(?m)^(\S+): (\d+)$", log)}
+    total = last_count(log, r"Number of DRC errors: (\d+)", "DRC error")
+    if not rules or sum(rules.values()) != total:
+        raise FlowError(f"the DRC log's rules add up to {sum(rules.values())}, not its total {total}")
+    density = sum(count for rule, count in rules.items() if DENSITY_RULE.match(rule))
+    return total - density, density
+
 
 def violations(work):
     route_log = read_report(work / "logs" / DESIGN / "5_2_route.log")
@@ -111,7 +130,12 @@ def violations(work):
         raise FlowError(f"router counts {routing} violations but 5_route_drc.rpt lists {listed}")
 
     antenna = last_count(route_log, r"ANT-0002\] Found (\d+) net violations", "antenna violation")
-    return routing + antenna
+    drc, density = drc_counts(work)
+    print(f"density_rule_errors = {density}   (whole-die density rules of the DRC deck, not counted)")
+    print(f"routing_violations = {routing}")
+    print(f"antenna_violations = {antenna}")
+    print(f"drc_errors = {drc}")
+    return routing + antenna + drc
 
 
 # ------------------------------------------------------------------------------
