@@ -126,6 +126,8 @@ datasheet: venv $(foreach run,$(SHEET_RUNS),build/datasheet/$(run).log)
 		$(foreach corner,$(SHEET_CORNERS),--model $(corner)=build/datasheet/model_$(corner)) \
 		--loop build/datasheet/loop_typical --startup build/datasheet/startup_typical \
 		--spec $(SIGNOFF_SPEC)
+	$(PYTHON) doc/model_sweeps.py \
+		$(foreach corner,$(SHEET_CORNERS),--model $(corner)=build/datasheet/model_$(corner))
 
 # A run's log is kept only when signoff sim succeeds. Names are BENCH_CORNER.
 build/datasheet/%.log: venv cosim layout
