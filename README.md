@@ -126,9 +126,7 @@ and fast_hot, where its untrimmed DC error at 27 C is -0.081, -1.299 and
 DEM term moves the mean by +0.12 C (+0.19 C in the first cut, whose core units
 were single npn13G2). The per-period spread of the mismatch samples is 11.3 to
 47.4 C, which DEM and chopping cancel in the eight-period average. At fast_hot
-the supply current is 105.2 uA, which no row judges. The rows of the model
-and flow benches and the planted fault of the model are not built yet and
-stand in `signoff/pending`.
+the supply current is 105.2 uA, which no row judges.
 
 ### 4.1 Drawn blocks
 
@@ -187,6 +185,90 @@ following table gives (same runs).
 | slow_passives_low | 18.4 | 0.72 | -2.63 | 74.1 | 1.032 |
 | fast_passives_high | 11.6 | 0.71 | +2.19 | 58.6 | 0.892 |
 
+### 4.3 Model
+
+`piazza_therm/model.py` solves the PTAT and CTAT loops in each of the eight
+states and forms each period's duty, D = I_dis/(I_ch + I_dis), and the
+eight-period reading. Its parameters come from block testbenches that the
+model bench (`benches/model_runs.py`, with the decks in `benches/model/`) runs
+at the same corner through the sign-off's header and netlist: VBE at lines A
+and B through the core switches and of Q3 against current and temperature,
+R_PTAT and R_BE at all 64 codes, the op-amps' input error and gain at their
+output level in both chopper states, the unit sources' discharge, charge and
+Q3 ratios over the bus voltage, the Schmitt trigger's thresholds, delays and
+input noise, and C_T. The bench also runs a whole-sensor transient at 27 C,
+mid code, untrimmed, which serves only the agreement figure. The following
+table gives the model's figures from the sign-off run.
+
+<!-- model: figures of the sign-off run's model bench -->
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| model reading at 27 C, code 32 (C) | 26.913 | 25.691 | 27.726 |
+| transistor reading at 27 C, code 32 (C) | 26.968 | 25.739 | 27.780 |
+| agreement (C), limit 0.3 | 0.055 | 0.048 | 0.054 |
+| model's trim code | 33 | 39 | 28 |
+| worst error after trim without mismatch, -40 to 125 C (C) | 0.44 | 0.60 | 0.73 |
+| predicted eight-period cycle at 27 C (us) | 228.6 | 225.4 | 220.1 |
+<!-- end of model -->
+
+The mismatch sigmas come from ten fixed-seed runs of the block testbench
+`benches/model/spread.sp`, which loads the kit's mismatch sections itself,
+because the sign-off loads them only for rows that set samples. The bench
+prints every sigma it uses (per core unit of two npn13G2 7.0 %, Q3 2.5 %, P, N
+and C units 0.57, 1.2 and 0.37 %, alpha 0.019 %, the chopped offset of OP1
+and OP2 0.49 and 0.47 mV, their residue after chopping 1.5 and 3.1 uV). Over
+200 model samples at typical the untrimmed reading at 27 C has a sigma of
+0.19 C (the transistor mismatch bench 0.205 C over 30 samples), the
+per-period spread reaches 47.2 C (transistors 47.4 C), and the worst error
+after trim from -40 to 125 C is 0.69 C against the stretch row's 0.8 C. The
+resolution is an estimate from `.noise` of the sensor held in one phase and
+from the trigger's input noise (`piazza_therm/noise.py`): 18.5 mK rms for one
+eight-period reading at 27 C, typical, with a pessimistic bound of 47.3 mK
+that counts the held spectrum's 1/f noise in full. `make datasheet` runs the
+model bench at the three corners and records its sweeps (reading from -40 to
+125 C in 5 C steps, trim code against untrimmed error, the 200 samples) in
+`doc/model_sweeps.md`.
+
+### 4.4 Sequencer
+
+The logic bench (`benches/logic.py`) builds a Verilator testbench that drives
+`rtl/sequencer.sv` against a reference model of the eight-state sequence and
+an Icarus Verilog reset test that fails on any unknown output after reset, and
+prints the sum of their failed checks. The Verilator testbench checks one-hot
+decode of both copies, the rising copy's step on each rising edge of trig, the
+falling copy's load on the falling edge and the chopper parity, and asserts
+reset in each of the eight states at both trig levels. The flow bench
+(`flow/run.py`) runs the kit's stock OpenROAD flow on the sequencer with trig
+as the clock on both edges (`flow/constraint.sdc`, a 10 us period with
+3.75 us high against a real trig of 24 to 34 us), then times the routed
+database at the slow Liberty corner for setup and at the fast one for hold,
+each with a 5 % derate, and runs the flow's KLayout DRC on the final GDS.
+
+<!-- sequencer: figures of the sign-off run's logic and flow benches -->
+| Figure | Value |
+|---|---|
+| failed checks of the logic bench | 0 |
+| routing, antenna and DRC violations | 0 |
+| worst setup slack, slow corner (ns) | 7.39 |
+| worst hold slack, fast corner (ns) | 0.121 |
+<!-- end of sequencer -->
+
+The DRC deck's whole-die density rules (15 on the bare block) are printed
+apart and stand in `signoff/pending`, because the chip's own fill must meet
+them.
+
+### 4.5 Planted faults
+
+Each planted fault is a patch that the sign-off run applies to a copy of the
+project, and each must make its row fail. The following table lists them.
+
+| Fault | Patch | Slip | Row that catches it |
+|---|---|---|---|
+| layout | `tests/faults/core_base_to_neighbour.patch` | a base track of the core moved onto its neighbour's collector track | LVS of `bjt_core` |
+| circuit | `tests/faults/core_detect_defeated.patch` | the detector's hold output misnamed, so the shifters' force inputs float | `core_absent_current` |
+| circuit, model | `tests/faults/folding_chopper_line_swapped.patch` | one folding-chopper switch of the op-amp on the inverted chopper line | `opamp_gain` (the model's op-amp characteristic moves too) |
+| logic | `tests/faults/falling_copy_on_rising_edge.patch` | the falling copy clocked on the rising edge of trig | `logic_bench` |
+
 ## 5 Use
 
 The sensor is simulated at the typical corner, with the sequencer in the loop,
@@ -231,6 +313,12 @@ sum of their failed checks (`failures`).
 
     make logic
 
+The stock OpenROAD flow of the sequencer runs in `build/flow` with the
+following command, which prints the violation count and the worst setup and
+hold slack.
+
+    make flow
+
 ## 6 Tools
 
 The project needs `signoff`, the sign-off command installed on the machine
@@ -241,8 +329,9 @@ line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the open list `signoff/pending`, which is
 not a sign-off. The project also uses ngspice 45 with the IHP SG13G2 models
 under `$PDK_ROOT`, Verilator (through `ngspice vlnggen` and for the logic
-bench), Icarus Verilog, KLayout, GNU make
-and Python 3 with numpy, scipy, matplotlib and pytest. `.ci/run` installs any
+bench), Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its
+OpenROAD and Yosys, KLayout, GNU make and Python 3 with numpy, scipy,
+matplotlib and pytest. `.ci/run` installs any
 of the Debian packages that is missing, and `make` installs the Python
 packages into `build/venv`.
 
