@@ -160,7 +160,27 @@ sources' ratios over the trigger window, the trigger's thresholds and delays
 and C_T. Its mismatch sigmas come from ten fixed-seed runs of its own block
 testbench with the kit's mismatch sections, and the bench prints each sigma.
 The model and a whole-sensor transient at 27 C, mid code, untrimmed, give the
-agreement figure at each corner.
+agreement figure at each corner, 0.06, 0.05 and 0.05 C at typical, slow_cold
+and fast_hot in the sign-off run (limit 0.3 C).
+
+The following table sets the model's mismatch figures at typical beside those
+of the transistor mismatch bench, both from the sign-off run. The transistor
+bench is the DC testbench of the sensor over the eight states with the
+extracted core and the kit's mismatch sections, and its samples and the
+model's are different draws.
+
+| Figure at 27 C, untrimmed | Transistors, 30 samples | Model, first 30 samples | Model, 200 samples |
+|---|---|---|---|
+| mean - 3 sigma (C) | -0.58 | -0.36 | |
+| mean + 3 sigma (C) | +0.65 | +0.38 | |
+| sigma (C) | 0.205 | | 0.189 |
+| largest per-period spread (C) | 47.4 | | 47.2 |
+
+Over the 200 model samples the worst error after trim from -40 to 125 C is
+0.69 C, inside the stretch row's +-0.8 C. Without mismatch the model's worst
+error after trim is 0.44, 0.60 and 0.73 C at the three corners, most of it
+the curvature of VBE3, which a later release corrects. The model's sweeps are
+tabulated in `model_sweeps.md`.
 
 ![Reading error after trim against temperature](accuracy_model.png)
 
@@ -177,6 +197,9 @@ op-amps chop and the groups rotate every period, the density at the chopping
 frequency is taken as the white floor of an eight-period reading. The
 trigger's input noise is turned into edge jitter. A pessimistic bound weights
 the whole held spectrum, 1/f noise included, with the eight-period window.
+The estimate is 18.5 mK rms for one reading at 27 C, typical (19.8 and
+17.6 mK at slow_cold and fast_hot), and the pessimistic bound 47.3 mK, both
+from the sign-off run's model bench.
 
 ## 10 Stability
 
@@ -197,8 +220,8 @@ The following table gives both.
 | resistors | 27514 | layout, 163.0 x 168.8 um |
 | C_T and compensation capacitors, 40 pF of cap_cmim | 29200 | drawn area of the schematic's devices plus 10 % |
 | op-amps, bias, source array, switches, trigger, shifters, detector | 46500 | four times the summed gate area of the schematic (11600 um2) |
-| sequencer | 20000 | core area of the stock flow's floorplan, set by its power ring |
-| whole sensor | about 126000 | sum |
+| sequencer | 20448 | die of the stock flow, 141.1 x 144.9 um, set by its power ring |
+| whole sensor | about 126500 | sum |
 
 The whole-sensor figure is an estimate, not a layout.
 
@@ -220,5 +243,7 @@ The following items are open in the sign-off run and are listed in
   simulated as a schematic with estimated wire loads.
 - The resolution is an estimate from `.noise` of the held sensor, and no
   transient noise run exists.
+- The sequencer's routed block fails the DRC deck's 15 whole-die density
+  rules, which the chip's fill must meet. Every other rule of the deck passes.
 - Curvature correction and the tester's trim procedure follow in a later
   release.
