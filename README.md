@@ -351,14 +351,12 @@ largest step is 100 ns, because 200 ns stopped on a timestep too small in the
 extracted core (doc/notes). One such transient took about 4 to 6 CPU minutes
 on this machine's ngspice 45, depending on the load.
 
-A clean-clone run of `.ci/run` of this revision with an empty HOME took
-1806 s (30 min) of wall time and 197 CPU minutes on 8 cores, with this
-machine's ngspice, and ended with rc 0 (an earlier run, before the alpha
-bench's reference was reduced to one segment of each length, took 2005 s): SIGNOFF PASS for bjt_core and resistors and SIGNOFF OPEN for
-piazza_therm, whose spec group took about 28 minutes and its planted fault about 4. It
-exceeds the 30-minute aim because the sign-off holds 27 whole-sensor
-transients (function 3, start-up 3, reading 9, supply 6, core_absent 3 and the
-fault's 3) and 30 mismatch samples. The ngspice build that CI runs was not
-available here. The first cut's landing took 3.8 times as long in CI as on a
-clean clone here, and at that ratio this revision would take about two hours,
-beyond the 60-minute bound. That was not measured.
+The sign-off of this revision (`make signoff` in the working tree, with this
+machine's ngspice on 8 cores) took 34 minutes of wall time and 214 CPU
+minutes, and ended with SIGNOFF PASS for bjt_core, resistors and
+piazza_therm. Its spec group took 27 minutes and its three planted faults
+6.5. The model bench adds one whole-sensor transient and the block runs at
+each corner, about 11 CPU minutes at typical. The previous revision's landing
+took 1778 s in CI, about as long as its clean-clone run here, so CI's ngspice
+build was not the several-times-slower one of the first cut. A clean-clone
+run of this revision was not measured here.
