@@ -32,8 +32,7 @@ AGREEMENT_TEMP = 27.0
 SCHMITT_TEMPS = (-40.0, 27.0, 125.0)
 
 
-class RunError(sensor_runs.RunError):
-    pass
+RunError = sensor_runs.RunError
 
 
 # ------------------------------------------------------------------------------
@@ -188,7 +187,7 @@ def check_grid(values, file):
 def sigmas(results, blocks):
     """Mismatch sigmas from the block runs with the kit's mismatch sections."""
     runs = [results[f"spread_{seed}"] for seed in SEEDS]
-    slope = float(blocks.slope(AGREEMENT_TEMP, 1e-6))
+    slope = float(blocks.slope(1e-6, AGREEMENT_TEMP))
     units = np.array([run["unit_vbe"] for run in runs])
     deviation = units - units.mean(axis=1, keepdims=True)
     core_unit = np.sqrt(np.sum(deviation**2) / (len(runs) * (units.shape[1] - 1))) / slope
@@ -224,11 +223,10 @@ def sigmas(results, blocks):
 
 def write_sweeps(folder, blocks, code):
     """Reading against temperature, trimmed and at mid code, and the reading at 27 C against code."""
-    trimmed = model.periods(blocks, TEMPS, codes=(code,))
-    untrimmed = model.periods(blocks, TEMPS)
-    duty = trimmed.duty.mean(axis=0)[:, 0]
+    sweep = model.periods(blocks, TEMPS, codes=(code, model.MID_CODE))
+    duty = sweep.duty.mean(axis=0)[:, 0]
     lines = ["temp_c,duty,reading_c,error_c,untrimmed_error_c"]
-    for temp, value, reading, mid in zip(TEMPS, duty, trimmed.average[:, 0], untrimmed.average[:, 0]):
+    for temp, value, reading, mid in zip(TEMPS, duty, sweep.average[:, 0], sweep.average[:, 1]):
         lines.append(f"{temp:g},{value:.6f},{reading:.4f},{reading - temp:.4f},{mid - temp:.4f}")
     (folder / "model_sweep.csv").write_text("\n".join(lines) + "\n")
 
@@ -285,7 +283,7 @@ def main():
     try:
         results = run_all(samples)
         blocks = characteristics(results)
-    except sensor_runs.RunError as error:
+    except RunError as error:
         print(f"model_runs: {error}", file=sys.stderr)
         return 1
 

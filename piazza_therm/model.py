@@ -97,7 +97,7 @@ class Blocks:
     def q3(self, current, temp):
         return self._q3.ev(temp, np.log(current / self.q3_scale))
 
-    def slope(self, temp, current):
+    def slope(self, current, temp):
         """n*VT of a unit, dVBE/dln(I), from the table."""
         return self._unit.ev(temp, np.log(current), dy=1)
 
@@ -205,7 +205,7 @@ def ptat_current(blocks, temp, sample, state):
     r_ptat = blocks.along(blocks.r_ptat, temp)
     current = 51.2e-3 / r_ptat * np.ones_like(temp)
     for _ in range(ITERATIONS):
-        slope = blocks.slope(temp, current)
+        slope = blocks.slope(current, temp)
         vbe_a = blocks.unit(current * scale_a, temp) - slope * np.log1p(sample.core[line_a])
         vbe_b = blocks.bank(current * scale_b, temp) - slope * np.log(bank_area)
         current = (vbe_a - vbe_b + error) / (r_ptat * scale_b)
@@ -234,7 +234,7 @@ def periods(blocks, temps, sample=None, codes=(MID_CODE,)):
 
         # charge phase: Q3 on this state's VGP, C group one state behind
         q3_current = unit * m_q * (1 + sample.q3_bias)
-        vbe = blocks.q3(q3_current, temps) - blocks.slope(temps, unit) * np.log1p(sample.q3)
+        vbe = blocks.q3(q3_current, temps) - blocks.slope(unit, temps) * np.log1p(sample.q3)
         vbe3[state] = vbe[:, None]
         falling = (state - 1) % STATES
         error = chopped(sample.ctat_offset, ctat_nominal, falling % 2)
