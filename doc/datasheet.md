@@ -121,9 +121,10 @@ of trig, so the first valid reading is the average over whole periods 3 to
     D_avg = (1/8) sum of t_H,i / (t_H,i + t_L,i)        T = 27 C + (D_avg - 0.375) / 0.00125
 
 A single period is not a reading. Under mismatch the eight per-period readings
-of one sample spread over up to about 47 C (transistor mismatch bench, 30
-samples at typical) while their average stays within the untrimmed spread of
-section 8. The period is about 29 us at 27 C, so a reading takes about
+of one sample spread over up to 47.4 C (mismatch bench of the sign-off run, 30
+samples at typical, schematic with the extracted core) while their average
+stays within the untrimmed spread of section 8. The period is about 29 us at
+27 C (function bench of the sign-off run, typical), so a reading takes about
 240 us. `piazza_therm.readout` implements this rule on a recorded `dcm_out`.
 
 ## 6 Trim
@@ -144,7 +145,9 @@ With `vdd_core` absent or too low for a level shifter to flip, a detector on
 `vdd` holds the shifters in state 0, unchopped, at trim code 0, so the sensor
 runs with its normal current and no npn13G2 is left without a line. The
 detector releases between about 0.82 and 1.03 V of `vdd_core`, depending on
-the corner, with about 20 mV of hysteresis. The start-up bench ramps `vdd` over
+the corner, with about 20 mV of hysteresis (core_absent bench at the sign-off
+corners and at the crossings of `make crossings`, schematic with the extracted
+core). The start-up bench ramps `vdd` over
 100 us, raises `vdd_core` 20 us later and holds rst_n low until 250 us.
 
 ![Start-up at typical](startup.png)
