@@ -359,4 +359,8 @@ piazza_therm. Its spec group took 27 minutes and its three planted faults
 each corner, about 11 CPU minutes at typical. The previous revision's landing
 took 1778 s in CI, about as long as its clean-clone run here, so CI's ngspice
 build was not the several-times-slower one of the first cut. A clean-clone
-run of this revision was not measured here.
+run of `.ci/run` of this revision in a new folder with an empty HOME took
+1736 s (29 min) and ended with rc 0: 93 tests passed, and SIGNOFF PASS for
+bjt_core, resistors and piazza_therm (spec group 22.5 minutes, planted faults
+5.7). In that run the lock check was not applicable, because the clone has no
+`../shared/lock` beside it.
