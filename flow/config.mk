@@ -68,7 +68,7 @@ export OR_SEED = 7
 #  Fill
 # ------------------------------------------------------------------------------
 # The kit's DRC deck judges the density of Activ, GatPoly and every metal over
-# the whole die (doc/notes/flow_fill.md).
+# the whole die (note "Fill of the sequencer's block", section 2).
 #
 # The core's empty sites take decoupling cells before the plain fillers (the
 # platform's own list): their Activ and GatPoly bring the core to about half
@@ -83,3 +83,11 @@ export FILL_CELLS = sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1
 export USE_FILL = 1
 override export FILL_CONFIG = $(FLOW_DIR)/fill.json
 export PRE_DENSITY_FILL_TCL = $(FLOW_DIR)/fill_margin.tcl
+
+# ------------------------------------------------------------------------------
+#  DRC
+# ------------------------------------------------------------------------------
+# The kit's whole deck, filler, density and latch-up rules included. The
+# platform's default is its minimal deck.
+
+export KLAYOUT_DRC_FILE = $(PLATFORM_DIR)/drc/sg13g2_maximal.lydrc

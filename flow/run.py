@@ -170,10 +170,15 @@ def last_count(text, pattern, what):
 # filled final GDS (6_drc.log), density rules included. Both lists must exist,
 # and the router's must hold as many entries as its count. Each DRC rule with
 # errors is printed on a line of its own.
+#
+# The kit's deck prints a line for each part of a rule that it checks in
+# several parts (Gat.c, CntB.a), so the parts are added up under the rule.
 
 def drc_counts(work):
     log = read_report(work / "logs" / DESIGN / "6_drc.log")
-    rules = {rule: int(count) for rule, count in re.findall(r"(?m)^(\S+): (\d+)$", log)}
+    rules = {}
+    for rule, count in re.findall(r"(?m)^(\S+): (\d+)$", log):
+        rules[rule] = rules.get(rule, 0) + int(count)
     total = last_count(log, r"Number of DRC errors: (\d+)", "DRC error")
     if not rules or sum(rules.values()) != total:
         raise FlowError(f"the DRC log's rules add up to {sum(rules.values())}, not its total {total}")

@@ -282,10 +282,12 @@ each with a 5 % derate, and runs the flow's KLayout DRC on the final GDS.
 <!-- end of sequencer -->
 
 The flow runs its metal fill with densities of the project's own
-(`flow/fill.json`, the die's margin filled too), the kit's Activ and GatPoly
-filler runs on the final GDS, and the flow's KLayout DRC judges the filled
-GDS with every rule of the deck counted. Setup is also timed at the fast
-corner and hold at the slow one, as rows of the project's own.
+(`flow/fill.json`, the die's margin filled too), and the kit's Activ and
+GatPoly filler runs on the final GDS. The flow's KLayout DRC then judges the
+filled GDS with the kit's whole deck (`sg13g2_maximal.lydrc`, fill, well and
+latch-up rules included) in place of the platform's minimal one, and every
+rule of it is counted. Setup is also timed at the fast corner and hold at the
+slow one, as rows of the project's own.
 
 ### 4.5 Planted faults
 

@@ -63,7 +63,19 @@ Densities of the filled GDS over the die, at this revision:
 | TopMetal1 | 16.9 % | 32.5 % | 41.3 % | 25 to 70 % |
 | TopMetal2 | 16.7 % | 30.4 % | 38.7 % | 25 to 70 % |
 
-The flow's DRC errors went from 15 before fill, to 13 with the stock fill, to 0 now. Every rule of the deck is counted in `flow.violations`. The kit's full deck (`libs.tech/klayout/tech/drc/run_drc.py`, deep mode, with the filler rules MxFil.a to .d, AFil and GFil) also reports no violation on the filled GDS.
+The flow's DRC errors went from 15 before fill, to 13 with the stock fill, to 0. These counts are of the platform's minimal deck (`sg13g2_minimal.lydrc`, 77 rules), whose only fill rules are density rules.
+
+The flow now runs the kit's whole deck (`sg13g2_maximal.lydrc`, 491 rules in deep mode) as `KLAYOUT_DRC_FILE`. It adds the width and space rules of the fill shapes (AFil, GFil, M1Fil to M5Fil, TM1Fil, TM2Fil), the well, implant and latch-up rules, and the grid rules. A rule that the deck checks in several parts prints a line for each part, and `flow/run.py` adds the parts up, so every rule is counted in `flow.violations`. The `make flow` run of this revision took 76 s of wall time on two cores and gave the following figures.
+
+| Figure | Value |
+|---|---|
+| rules listed in the DRC log | 491, on 511 lines |
+| DRC errors | 0 |
+| routing and antenna violations | 0 |
+| worst setup slack, slow corner (ns) | 7.389 |
+| worst hold slack, fast corner (ns) | 0.121 |
+| worst setup slack, fast corner (ns) | 7.720 |
+| worst hold slack, slow corner (ns) | 0.433 |
 
 Activ has the least headroom: 2.1 points above its 35 % floor. It depends on the decoupling cells. A design that fills its core with logic instead of decaps would bring the core's Activ back toward the cells' own.
 
