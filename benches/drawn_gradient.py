@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-#  drawn_gradient.py    linear gradients across the drawn core and resistors
+#  drawn_gradient.py    gradients across the drawn core and resistors
 # ------------------------------------------------------------------------------
-"""Reading shift of bjt_core under a 1 C gradient, alpha shift of resistors under a 1 % sheet gradient.
+"""Q3 against the core units under a fixed gradient per mm, alpha shift of resistors under a 1 % sheet gradient.
 
 Each extracted device is placed where the drawn GDS has it, a copy of the
 extracted netlist gets the gradient at every device, and the block's deck runs
-on the netlist as extracted and on one copy for an x and one for a y gradient.
+on the netlist as extracted and on every copy.
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -23,12 +24,15 @@ READER = ROOT / "benches" / "drawn_devices.py"
 TERMINALS = {"npn13g2": 3, "rppd": 2}        # c b e, and both heads
 NODES = {"npn13g2": 4, "rppd": 3}            # extracted instance: c b e bn, and 1 2 bn
 
-CORE_GRADIENT_C = 1.0
-SHEET_GRADIENT = 0.01
-ALPHA = 409.9 / 51.3         # R_BE at code 32 over R_PTAT
-DUTY_AT_27 = 0.375
-DUTY_PER_KELVIN = 0.00125
-AXES = ("x", "y")
+# A power stage placed beside the sensor is assumed to set up 10 K/mm across
+# the core. The value is a design assumption of the project, not a measurement.
+CORE_GRADIENT_K_PER_MM = 10.0
+DIRECTIONS             = (0, 45, 90, 135)    # degrees from +x towards +y
+SHEET_GRADIENT         = 0.01
+ALPHA                  = 409.9 / 51.3        # R_BE at code 32 over R_PTAT
+DUTY_AT_27             = 0.375
+DUTY_PER_KELVIN        = 0.00125
+AXES                   = ("x", "y")
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -254,6 +258,18 @@ def linear(placed, axis, total):
     return {name: total * (device.position(axis) - middle) / (high - low) for name, device in placed.items()}
 
 
+def sloped(placed, angle, per_mm):
+    """A value for each instance that rises by per_mm for each mm along angle, zero at the array's centre."""
+    xs = [device.x for device in placed.values()]
+    ys = [device.y for device in placed.values()]
+    centre_x, centre_y = (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
+    cosine, sine = math.cos(math.radians(angle)), math.sin(math.radians(angle))
+    along = {name: (device.x - centre_x) * cosine + (device.y - centre_y) * sine for name, device in placed.items()}
+    if max(along.values()) - min(along.values()) < 1e-6:
+        raise GradientError(f"every device lies at one point along {angle} degrees, so no gradient across the array")
+    return {name: per_mm * distance / 1000 for name, distance in along.items()}
+
+
 def with_dtemp(netlist, subckt, values):
     """The netlist with dtemp = value on each npn13G2 of the subcircuit."""
     lines, _, _ = subckt_lines(netlist, subckt)
@@ -301,20 +317,57 @@ def reading_c(dvbe, vbe3, alpha=ALPHA):
     return 27.0 + (duty - DUTY_AT_27) / DUTY_PER_KELVIN
 
 
-def group_mean(values, placed, nets):
-    names = [name for name, device in placed.items() if device.nets[:len(nets)] == nets]
-    if not names:
-        raise GradientError(f"no device on {nets}")
-    return sum(values[name] for name in names) / len(names)
+# ------------------------------------------------------------------------------
+#  Q3 against the core units
+# ------------------------------------------------------------------------------
+# Read back from the copy, so the figure is taken from the temperatures that
+# ngspice simulates.
 
 
-def core_offset(values, placed):
-    """Mean dtemp of Q3 against the mean over the core units, each unit weighted once."""
-    collectors = sorted({device.nets[0] for device in placed.values() if re.fullmatch(r"c\d+", device.nets[0])})
-    if not collectors:
-        raise GradientError("no core unit among the devices")
-    units = [group_mean(values, placed, (net, "b" + net[1:])) for net in collectors]
-    return group_mean(values, placed, ("vbe3", "vbe3")) - sum(units) / len(units)
+def written_dtemp(netlist, subckt):
+    """dtemp of each npn13G2 of the subcircuit, as the copy holds it."""
+    lines, _, _ = subckt_lines(netlist, subckt)
+    _, instances = read_instances(netlist, subckt)
+    values = {}
+    for instance in instances:
+        if instance.model != "npn13g2":
+            continue
+        found = re.findall(r"(?i)(?<=\s)dtemp\s*=\s*(\S+)", lines[instance.line])
+        if len(found) != 1:
+            raise GradientError(f"{instance.name}: {len(found)} dtemp values, not one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise GradientError(f"{instance.name}: dtemp is not a number: {found[0]!r}") from None
+        if not math.isfinite(value):
+            raise GradientError(f"{instance.name}: dtemp is {value}")
+        values[instance] = value
+    return values
+
+
+def q3_offset(netlist, subckt):
+    """Mean dtemp of Q3 less the mean over the devices of the core units, dummies left out.
+
+    Every core unit must hold the same number of devices, so each unit
+    weighs the same, as it does in the average over the eight states.
+    """
+    q3, units = [], defaultdict(list)
+    for instance, value in written_dtemp(netlist, subckt).items():
+        collector, base = instance.nodes[:2]
+        unit = re.fullmatch(r"c(\d+)", collector)
+        if collector == base == "vbe3":
+            q3.append(value)
+        elif unit and base == f"b{unit[1]}":
+            units[collector].append(value)
+        elif collector != "vss" or base != "vss":
+            raise GradientError(f"{instance.name}: npn13G2 on {collector} and {base} is neither Q3, a core unit nor a dummy")
+    if not q3 or not units:
+        raise GradientError(f"{len(q3)} Q3 devices and {len(units)} core units in {subckt}")
+    sizes = {collector: len(group) for collector, group in units.items()}
+    if len(set(sizes.values())) != 1:
+        raise GradientError(f"core units of unequal size: {sizes}")
+    core = [value for group in units.values() for value in group]
+    return sum(q3) / len(q3) - sum(core) / len(core)
 
 
 # ------------------------------------------------------------------------------
@@ -322,11 +375,18 @@ def core_offset(values, placed):
 # ------------------------------------------------------------------------------
 
 
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise GradientError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
 def run_deck(name, deck, netlist, figures):
     """The deck on one netlist, in a folder of its own; returns the printed figures."""
-    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder = Path(environment("SIGNOFF_DIR")) / name
     folder.mkdir(parents=True, exist_ok=True)
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    header = Path(environment("SIGNOFF_HEADER")).read_text()
     title, _, body = deck.read_text().partition("\n")
     (folder / "run.sp").write_text(f"{title}\n{header}.include {netlist}\n{body}")
     with open(folder / "run.log", "w") as log:
@@ -344,57 +404,87 @@ def run_deck(name, deck, netlist, figures):
         found = re.findall(rf"(?m)^{figure} = (\S+)\s*$", text)
         if len(found) != 1:
             raise GradientError(f"{name}: {len(found)} {figure} lines in the log, expected one")
-        values[figure] = float(found[0])
+        try:
+            values[figure] = float(found[0])
+        except ValueError:
+            raise GradientError(f"{name}: {figure} is not a number: {found[0]!r}") from None
+        if not math.isfinite(values[figure]):
+            raise GradientError(f"{name}: {figure} is {found[0]}")
     return values
 
 
-def variants(block, kind, deck, figures, total, write):
-    """Figures on the netlist as extracted and under an x and a y gradient."""
-    netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-    netlist = netlist_path.read_text()
-    folder = Path(os.environ["SIGNOFF_DIR"])
+# ------------------------------------------------------------------------------
+#  Benches
+# ------------------------------------------------------------------------------
+
+
+def drawn(block, kind):
+    """The extracted netlist and the drawn device of each of its instances of one kind."""
+    netlist_path = Path(environment("SIGNOFF_NETLIST"))
+    try:
+        netlist = netlist_path.read_text()
+    except OSError as error:
+        raise GradientError(f"cannot read the extracted netlist: {error}") from None
+    folder = Path(environment("SIGNOFF_DIR"))
     devices = draw_devices(ROOT / "build" / "layout" / f"{block}.gds", folder / "drawn_devices.txt")
     _, placed = place(devices, netlist, block)
-    placed = {name: device for name, device in placed.items() if device.kind == kind}
+    return netlist_path, netlist, {name: device for name, device in placed.items() if device.kind == kind}
 
+
+def run_copies(block, deck, figures, netlist_path, netlist, gradients, write):
+    """Figures on the netlist as extracted and on one copy for each gradient."""
+    folder = Path(environment("SIGNOFF_DIR"))
     results = {"none": run_deck("none", deck, netlist_path, figures)}
-    gradients = {}
-    for axis in AXES:
-        gradients[axis] = linear(placed, axis, total)
-        copy = folder / f"{block}_{axis}.spice"
-        copy.write_text(write(netlist, block, gradients[axis]))
-        results[axis] = run_deck(f"gradient_{axis}", deck, copy, figures)
-    return placed, gradients, results
+    copies = {}
+    for name, values in gradients.items():
+        copies[name] = write(netlist, block, values)
+        path = folder / f"{block}_{name}.spice"
+        path.write_text(copies[name])
+        results[name] = run_deck(f"gradient_{name}", deck, path, figures)
+    return copies, results
 
 
-def worse(shifts):
-    return max(shifts.values(), key=abs)
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values.values(), key=abs)
+
+
+def fixed(value):
+    return f"{round(value, 5) + 0.0:.5f}"
 
 
 def core():
+    netlist_path, netlist, placed = drawn("bjt_core", "npn13g2")
+    gradients = {f"{angle}deg": sloped(placed, angle, CORE_GRADIENT_K_PER_MM) for angle in DIRECTIONS}
     figures = [f"dvbe{unit}" for unit in range(8)] + ["vbe3"]
-    placed, gradients, results = variants("bjt_core", "npn13g2", ROOT / "benches" / "core_gradient.sp",
-                                          figures, CORE_GRADIENT_C, with_dtemp)
+    copies, results = run_copies("bjt_core", ROOT / "benches" / "core_gradient.sp", figures,
+                                 netlist_path, netlist, gradients, with_dtemp)
     readings = {name: reading_c([values[f"dvbe{unit}"] for unit in range(8)], values["vbe3"])
                 for name, values in results.items()}
+
+    print(f"gradient_k_per_mm = {CORE_GRADIENT_K_PER_MM:.3f}")
     print(f"reading_c = {readings['none']:.5f}   (no gradient, bench bias)")
-    shifts = {}
-    for axis in AXES:
-        shifts[axis] = readings[axis] - readings["none"]
-        print(f"q3_offset_{axis}_c = {core_offset(gradients[axis], placed):.5f}   (Q3 against the core units)")
-        print(f"shift_{axis}_c = {shifts[axis]:.5f}")
-    print(f"gradient_shift_c = {worse(shifts):.5f}")
+    offsets, shifts = {}, {}
+    for name in gradients:
+        offsets[name] = q3_offset(copies[name], "bjt_core")
+        shifts[name] = readings[name] - readings["none"]
+        print(f"q3_offset_{name}_k = {fixed(offsets[name])}")
+        print(f"shift_{name}_c = {fixed(shifts[name])}")
+    print(f"q3_offset_k = {fixed(worst(offsets))}")
+    print(f"gradient_shift_c = {fixed(worst(shifts))}")
 
 
 def resistors():
-    placed, gradients, results = variants("resistors", "rppd", ROOT / "benches" / "resistors_gradient.sp",
-                                          ["r_ptat", "r_be", "alpha"], SHEET_GRADIENT, with_sheet)
+    netlist_path, netlist, placed = drawn("resistors", "rppd")
+    gradients = {axis: linear(placed, axis, SHEET_GRADIENT) for axis in AXES}
+    _, results = run_copies("resistors", ROOT / "benches" / "resistors_gradient.sp", ["r_ptat", "r_be", "alpha"],
+                            netlist_path, netlist, gradients, with_sheet)
     print(f"alpha = {results['none']['alpha']:.7f}   (no gradient)")
     shifts = {}
     for axis in AXES:
         shifts[axis] = 100 * (results[axis]["alpha"] / results["none"]["alpha"] - 1)
         print(f"shift_{axis}_pct = {shifts[axis]:.5f}")
-    print(f"gradient_shift_pct = {worse(shifts):.5f}")
+    print(f"gradient_shift_pct = {worst(shifts):.5f}")
 
 
 def main():

@@ -4,7 +4,9 @@
 # The gradient_* cases are written by hand in the form of the drawn device
 # table and of Magic's extracted netlist.
 
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -37,6 +39,25 @@ def unit_means(values, placed):
 #  Core placement and dtemp
 # ------------------------------------------------------------------------------
 
+PER_MM = 10.0
+
+
+def offsets(devices):
+    """Q3 against the core units in each direction, read back from the written copies."""
+    _, placed = gradient.place(devices, CORE, "bjt_core")
+    found = {}
+    for angle in gradient.DIRECTIONS:
+        copy = gradient.with_dtemp(CORE, "bjt_core", gradient.sloped(placed, angle, PER_MM))
+        found[angle] = gradient.q3_offset(copy, "bjt_core")
+    return found
+
+
+def mirrored(case, x_sign, y_sign):
+    devices = gradient.read_devices(CASES / case)
+    for device in devices:
+        device.x, device.y = x_sign * device.x, y_sign * device.y
+    return devices
+
 
 def test_every_instance_lands_on_its_own_nets():
     placed = placed_core("gradient_core_symmetric.txt")
@@ -46,49 +67,113 @@ def test_every_instance_lands_on_its_own_nets():
         assert device.nets == instances[name].nodes[:3]
 
 
-@pytest.mark.parametrize("axis", ["x", "y"])
-def test_common_centroid_has_no_offset(axis):
+def test_four_directions():
+    assert gradient.DIRECTIONS == (0, 45, 90, 135)
+
+
+@pytest.mark.parametrize("angle", gradient.DIRECTIONS)
+def test_common_centroid_has_no_offset(angle):
     placed = placed_core("gradient_core_symmetric.txt")
-    values = gradient.linear(placed, axis, 1.0)
-    assert gradient.core_offset(values, placed) == pytest.approx(0.0, abs=1e-12)
+    values = gradient.sloped(placed, angle, PER_MM)
+    copy = gradient.with_dtemp(CORE, "bjt_core", values)
+    assert gradient.q3_offset(copy, "bjt_core") == pytest.approx(0.0, abs=1e-6)
     for mean in unit_means(values, placed).values():
         assert mean == pytest.approx(0.0, abs=1e-12)
 
 
-def test_q3_above_the_core_is_warmer_by_half_the_gradient():
-    # Q3 at y = 10 and the units at y = 0, with dummies at -5 and 15: +0.25 C
-    # against -0.25 C
-    placed = placed_core("gradient_core_q3_above.txt")
-    assert gradient.core_offset(gradient.linear(placed, "y", 1.0), placed) == pytest.approx(0.5)
-    assert gradient.core_offset(gradient.linear(placed, "x", 1.0), placed) == pytest.approx(0.0, abs=1e-12)
+def test_q3_above_the_core_is_warmer_by_its_distance():
+    # Q3 10 um above the units: 0.1 K along y, 0.1/sqrt(2) K along both diagonals
+    found = offsets(gradient.read_devices(CASES / "gradient_core_q3_above.txt"))
+    assert found[0] == pytest.approx(0.0, abs=1e-6)
+    assert found[45] == pytest.approx(0.070711, abs=2e-6)
+    assert found[90] == pytest.approx(0.1, abs=2e-6)
+    assert found[135] == pytest.approx(0.070711, abs=2e-6)
 
 
-def test_gradient_rises_along_its_axis():
+def test_q3_below_the_core_is_colder():
+    found = offsets(mirrored("gradient_core_q3_above.txt", 1, -1))
+    assert found[90] == pytest.approx(-0.1, abs=2e-6)
+    assert gradient.worst(found) == pytest.approx(-0.1, abs=2e-6)
+
+
+@pytest.mark.parametrize("x_sign, y_sign, angle, expected", [
+    (1, 1, 45, 0.141421),
+    (-1, 1, 135, 0.141421),
+    (-1, -1, 45, -0.141421),
+    (1, -1, 135, -0.141421),
+])
+def test_diagonal_offset_is_found(x_sign, y_sign, angle, expected):
+    # Q3 10 um from the units in x and in y: 0.1 K along either axis, 0.1 sqrt(2) K along one diagonal
+    found = offsets(mirrored("gradient_core_q3_corner.txt", x_sign, y_sign))
+    assert found[0] == pytest.approx(0.1 * x_sign, abs=2e-6)
+    assert found[90] == pytest.approx(0.1 * y_sign, abs=2e-6)
+    assert found[180 - angle] == pytest.approx(0.0, abs=2e-6)
+    assert found[angle] == pytest.approx(expected, abs=2e-6)
+    assert gradient.worst(found) == pytest.approx(expected, abs=2e-6)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"a": 0.03, "b": -0.05}, -0.05),
+    ({"a": -0.05, "b": 0.03}, -0.05),
+    ({"a": 0.05, "b": -0.03}, 0.05),
+    ({"a": -0.03, "b": 0.05}, 0.05),
+    ({"a": 0.0, "b": 0.0}, 0.0),
+])
+def test_worst_keeps_the_sign_of_the_largest(values, expected):
+    assert gradient.worst(values) == expected
+
+
+def test_gradient_is_per_mm_and_zero_at_the_centre():
+    # devices from x = 0 to 15 um and y = -5 to 15 um, centre at (7.5, 5)
     placed = placed_core("gradient_core_symmetric.txt")
-    values = gradient.linear(placed, "x", 1.0)
-    by_x = sorted(placed, key=lambda name: placed[name].x)
-    assert values[by_x[0]] == pytest.approx(-0.5)
-    assert values[by_x[-1]] == pytest.approx(0.5)
+    along_x = gradient.sloped(placed, 0, PER_MM)
+    along_diagonal = gradient.sloped(placed, 45, PER_MM)
+    for name, device in placed.items():
+        assert along_x[name] == pytest.approx(PER_MM * (device.x - 7.5) / 1000)
+        assert along_diagonal[name] == pytest.approx(PER_MM * ((device.x - 7.5) + (device.y - 5)) / 1000 / 2 ** 0.5)
+    corner = next(name for name, device in placed.items() if (device.x, device.y) == (15.0, 10.0))
+    assert along_diagonal[corner] == pytest.approx(0.088388, abs=1e-6)
 
 
 def test_dtemp_is_written_on_each_npn():
     placed = placed_core("gradient_core_q3_above.txt")
-    values = gradient.linear(placed, "y", 1.0)
+    values = gradient.sloped(placed, 90, PER_MM)
     copy = gradient.with_dtemp(CORE, "bjt_core", values)
     written = dict(re.findall(r"(?m)^(X\d+) .* dtemp=(\S+)$", copy))
     assert len(written) == 10
     for name, device in placed.items():
-        expected = {-5.0: -0.5, 0.0: -0.25, 10.0: 0.25, 15.0: 0.5}[device.y]
+        expected = {-5.0: -0.1, 0.0: -0.05, 10.0: 0.05, 15.0: 0.1}[device.y]
         assert float(written[name]) == pytest.approx(expected)
     assert "Cw1 vbe3 vss 2.5e-15" in copy
 
 
 def test_dtemp_already_present_fails():
     placed = placed_core("gradient_core_symmetric.txt")
-    values = gradient.linear(placed, "x", 1.0)
+    values = gradient.sloped(placed, 0, PER_MM)
     with pytest.raises(gradient.GradientError, match="already"):
         gradient.with_dtemp(CORE.replace("X4 vbe3 vbe3 vss vss npn13g2 nx=1", "X4 vbe3 vbe3 vss vss npn13g2 nx=1 dtemp=1"),
                             "bjt_core", values)
+
+
+def written_copy():
+    placed = placed_core("gradient_core_q3_above.txt")
+    return gradient.with_dtemp(CORE, "bjt_core", gradient.sloped(placed, 90, PER_MM))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda copy: re.sub(r"(?m)^(X5 .*) dtemp=\S+$", r"\1", copy), "0 dtemp"),
+    (lambda copy: re.sub(r"(?m)^(X5 .*)$", r"\1 dtemp=0.2", copy), "2 dtemp"),
+    (lambda copy: re.sub(r"(?m)^(X5 .*) dtemp=\S+$", r"\1 dtemp=warm", copy), "not a number"),
+    (lambda copy: re.sub(r"(?m)^(X5 .*) dtemp=\S+$", r"\1 dtemp=nan", copy), "nan"),
+    (lambda copy: copy.replace("vbe3 vbe3 vss vss", "vss vss vss vss"), "0 Q3"),
+    (lambda copy: re.sub(r"c\d b\d vss vss", "vss vss vss vss", copy), "0 core units"),
+    (lambda copy: copy.replace("X5 c0 b0", "X5 c0 b1"), "neither"),
+    (lambda copy: copy.replace("X2 c1 b1", "X2 vss vss"), "unequal"),
+])
+def test_copy_that_cannot_be_read_fails(change, message):
+    copy = change(written_copy())
+    with pytest.raises(gradient.GradientError, match=message):
+        gradient.q3_offset(copy, "bjt_core")
 
 
 # ------------------------------------------------------------------------------
@@ -206,6 +291,28 @@ def test_array_without_extent_fails():
     placed = placed_resistors()
     with pytest.raises(gradient.GradientError, match="one y"):
         gradient.linear(placed, "y", 0.01)
+
+
+def test_array_without_extent_along_a_direction_fails():
+    placed = placed_resistors()
+    with pytest.raises(gradient.GradientError, match="one point along 90"):
+        gradient.sloped(placed, 90, PER_MM)
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(sys, "argv", ["drawn_gradient.py", "bjt_core"])
+    assert gradient.main() == 1
+
+
+def test_missing_netlist_fails(tmp_path):
+    environment = dict(os.environ, SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "drawn_gradient.py"), "bjt_core"],
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "cannot read the extracted netlist" in done.stderr
+    assert "q3_offset_k" not in done.stdout
 
 
 def test_missing_gds_fails(tmp_path):

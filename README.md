@@ -155,24 +155,35 @@ sizes from the sign-off run.
 `doc/layout_bjt_core.png` and `doc/layout_resistors.png` show them
 (`klayout -zz -rd cell=NAME -r doc/plot_layout.py` after `make layout`).
 
-Each block's row judges its drawing under a linear gradient across the array,
-from the positions of its devices read in the GDS. For `bjt_core` a command
-bench writes `dtemp` of a 1 C gradient into its own copy of the extracted
-netlist and takes the shift of the eight-state reading, the worse of an x and
-a y gradient. For `resistors` it scales each rppd by a 1 % sheet gradient and
-takes the shift of alpha at code 32. Two planted misplacements pass LVS and
-fail these rows, and a base track moved onto its neighbour's collector fails
-LVS. The following table gives the figures of the sign-off run (extracted
-layout).
+Each block's rows judge its drawing under a linear gradient, from the
+positions of its devices read in the GDS. For `bjt_core` a command bench
+writes `dtemp` of a fixed 10 K/mm gradient into its own copy of the extracted
+netlist, along x, y and both diagonals. The value is a design assumption for
+a power stage placed beside the sensor. `core_gradient` takes the mean
+temperature of Q3 less that of the 16 npn13G2 of the core units in the worst
+direction, which does not depend on D and holds at every corner.
+`core_gradient_reading` judges the shift of the eight-state reading under the
+same gradients. For `resistors` the bench scales each rppd by a 1 % sheet
+gradient across the array and takes the shift of alpha at code 32, the worse
+of x and y. Two planted misplacements pass LVS and fail these rows, and a base
+track moved onto its neighbour's collector fails LVS. The following table
+gives the figures at typical, slow_cold and fast_hot from `signoff run` of
+each block's configuration (extracted layout), the drawing's from its spec
+check and the misplacement's from its fault check.
 
-| Row | Limit | typical | slow_cold | fast_hot | Planted misplacement, typical |
-|---|---|---|---|---|---|
-| `core_gradient` (C) | +-0.02 | see section 4 | | | Q3 in one half of the array, -0.058 |
-| `resistors_gradient` (%) | +-0.03 | see section 4 | | | R_PTAT at one end, +0.464 |
+| Row | Limit | Drawing | Planted misplacement | Slip |
+|---|---|---|---|---|
+| `core_gradient` (K) | +-0.025 | 0.000 / 0.000 / 0.000 | +0.124 / +0.124 / +0.124 | Q3 in one half of the array |
+| `core_gradient_reading` (C) | +-0.02 | +0.001 / +0.001 / +0.001 | -0.018 / -0.029 / +0.001 | Q3 in one half of the array |
+| `resistors_gradient` (%) | +-0.03 | +0.017 / +0.017 / +0.017 | +0.464 / +0.464 / +0.464 | R_PTAT at one end |
 
 The weights of Q3's and the core's temperature in D are equal near D = 0.5,
-so at fast_hot (125 C) the core row reads a Q3 misplacement as about 0.001 C
-and only typical and slow_cold can see it.
+so at fast_hot (125 C) the reading shift cannot see a Q3 misplacement, and
+`core_gradient` catches it there. A scratch copy with Q3 moved a further
+20 um from the core read +0.324 K at typical (extracted layout). The resistors
+keep a gradient scaled to the array, because the sheet gradient per
+millimetre that follows from the same assumption is too small to fail their
+planted misplacement.
 
 ### 4.2 Crossings
 
