@@ -69,6 +69,8 @@ RUN_LOGS = ("post.log", "command.log")
 
 UNITS = {
     "degC":   ("C",   2),
+    "C":      ("C",   3),
+    "K":      ("K",   3),
     "degC/V": ("C/V", 3),
     "uA":     ("uA",  1),
     "dB":     ("dB",  1),
@@ -86,7 +88,7 @@ UNITS = {
 #  Sources of the figures
 # ------------------------------------------------------------------------------
 
-MODEL_FIGURES   = {"reading_c", "trim_code", "trimmed_error_c", "resolution_mk"}
+MODEL_FIGURES   = {"reading_c", "trim_code", "trimmed_error_c", "nominal_trimmed_error_c", "resolution_mk"}
 BLOCK_WORDS     = {"bjt_core": "core", "resistors": "resistors"}
 OTHER_SOURCES   = {"logic": "RTL", "flow": "routed sequencer"}
 
@@ -148,7 +150,25 @@ def load_configs(folder):
                 "extra":     {},
                 "netlist":   set(),
             }
+    check_shown(rows)
     return rows
+
+
+# A row's name opens its line of the results table in backticks, and its
+# description is the datasheet's parameter, so each must fit a table cell and
+# no two rows may share a parameter.
+def check_shown(rows):
+    parameters = {}
+    for row in rows.values():
+        if not re.fullmatch(r"[\w.-]+", row["name"]):
+            raise ResultsError(f"row {row['name']!r} ({row['config']}): a table cannot show this name")
+        if not isinstance(row["about"], str) or re.search(r"[\r\n]", row["about"]) or not row["about"].strip():
+            raise ResultsError(f"row {row['name']} ({row['config']}): a table cannot show its about {row['about']!r}")
+        shown = parameter(row)
+        if shown in parameters:
+            raise ResultsError(f"rows {parameters[shown]} and {row['name']} have the same parameter in the "
+                               f"datasheet: {shown!r}")
+        parameters[shown] = row["name"]
 
 
 # ------------------------------------------------------------------------------
@@ -279,6 +299,13 @@ def limit(row):
     return text
 
 
+def parameter(row):
+    about = row["about"]
+    if about[:1].islower():
+        about = about[0].upper() + about[1:]
+    return about.replace("|", "/")
+
+
 def describe(row):
     shown = unit_of(row)[0]
     text = f"`{row['name']}`, {row['about']}"
@@ -345,8 +372,7 @@ def characteristics_table(rows):
     for row in rows:
         corners = [corner for corner in row["corners"] if corner in row["figures"]]
         shown = unit_of(row)[0]
-        about = row["about"][0].upper() + row["about"][1:] if row["about"][:1].islower() else row["about"]
-        about = about.replace("|", "/")
+        about = parameter(row)
         labels = SEVERAL.get(row["name"], ("",))
         statistic = any("sigma" in row["extra"][corner] for corner in corners)
 
@@ -363,8 +389,9 @@ def characteristics_table(rows):
             values = [row["figures"][corner][index] for corner in corners]
             typical = row["figures"].get("typical", [None] * len(labels))[index]
             typ = number(row, typical) if typical is not None else ""
-            low = number(row, min(values)) if len(values) > 1 else ""
-            high = number(row, max(values)) if len(values) > 1 else ""
+            ranged = len(values) > 1 or corners != ["typical"]
+            low = number(row, min(values)) if ranged else ""
+            high = number(row, max(values)) if ranged else ""
             width = spread(max(row["spreads"][corner][index] for corner in corners)) if row["spreads"] else ""
             lines.append(f"| {about} | {conditions(row, corners, label)} | {low} | {typ} | {high} "
                          f"| {shown} | {width} | {source(row)} |")
