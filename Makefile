@@ -14,7 +14,7 @@ VENV      := build/venv
 PYTHON    := $(VENV)/bin/python3
 PACKAGES  := numpy scipy matplotlib pytest
 
-.PHONY: all venv cosim layout typical logic crossings disturbances flow results datasheet test pytest signoff clean
+.PHONY: all venv cosim layout typical logic crossings disturbances ripple_sweep flow results datasheet test pytest signoff clean
 
 all: venv cosim layout
 
@@ -112,6 +112,23 @@ build/disturbances/%.log: venv cosim layout
 	@mkdir -p build/disturbances
 	signoff sim crossings/disturbances.toml disturbances --corner $* \
 		--out build/disturbances/$* > $@ 2>&1; echo "exit $$?" >> $@
+
+# ------------------------------------------------------------------------------
+#  Supply ripple from 10 kHz to 2 MHz
+# ------------------------------------------------------------------------------
+# Too long for CI, where the function bench runs two of these frequencies at
+# one corner each. Each log holds the shift and spread of every frequency
+# against the clean run; run with make -j2.
+
+RIPPLE_RUNS := $(foreach corner,typical slow_cold,build/ripple_sweep/$(corner).log)
+
+ripple_sweep: $(RIPPLE_RUNS)
+	@grep -H "^ripple_sweep " $^ || true
+
+build/ripple_sweep/%.log: venv cosim layout
+	@mkdir -p build/ripple_sweep
+	signoff sim crossings/ripple_sweep.toml ripple_sweep --corner $* \
+		--out build/ripple_sweep/$* > $@ 2>&1; echo "exit $$?" >> $@
 
 # ------------------------------------------------------------------------------
 #  Sequencer through the stock OpenROAD flow

@@ -32,7 +32,8 @@ vcore    vdd_core 0 pwl(0 {vdd_core} 0.1u {vdd_core} 0.2u 0 {hold_zero} 0 {hold_
 * ------------------------------------------------------------------------------
 * rst_n follows vdd_core, so the sequencer steps as soon as it sees trig, and
 * the shifters take whatever state it holds when the detector lets go.
-xpins    rst_n trim0 trim1 trim2 trim3 trim4 trim5 vdd_core 0  pins code=32
+.param trim_code = 32
+xpins    rst_n trim0 trim1 trim2 trim3 trim4 trim5 vdd_core 0  pins code={trim_code}
 
 xdut     vdd vdd_core 0 trim0 trim1 trim2 trim3 trim4 trim5 dcm_out
 +        st_r0 st_r1 st_r2 st_r3 st_r4 st_r5 st_r6 st_r7 chop_r
@@ -46,9 +47,10 @@ vcount   count_on 0 pwl(0 0 {hold_zero + hold_low + ramp} 0
 +                       {hold_zero + hold_low + ramp + 0.01u} {vdd_core})
 xcount   dcm_out count_on count 0  period_count level={vdd_core}
 
-* The ramp starts below the window, where the set input of the trigger latch is
-* active, so the latch has one operating point and the first period charges.
-.ic v(xdut.ct)=0.5
+* C_T starts above the window, where the reset input of the trigger latch is
+* active, so the latch has one operating point and the run starts in the
+* state that the start testbench solves.
+.ic v(xdut.ct)={vdd - 0.3}
 
 .csparam supply = {vdd}
 .csparam rc_corner = {rsh_rppd/260*cap_carea/1.5e-15}
@@ -57,10 +59,11 @@ xcount   dcm_out count_on count 0  period_count level={vdd_core}
 set num_threads=1
 
 * Each hold takes at least four edges of the trigger, 2.3 predicted periods,
-* the first 0.2 periods longer because the first charge starts from below the
-* window. dcm_out itself is dead with vdd_core at 0 V. The run stops at the fourth rising edge after the ramp, which
-* bounds the three whole periods that the post reads, and the time limit
-* allows 6 periods of the estimate after the ramp.
+* the first 0.2 periods longer because it holds the partial first period.
+* dcm_out itself is dead with vdd_core at 0 V. The run stops at the fourth
+* rising edge after the ramp, which bounds the three whole periods that the
+* post reads, and the time limit allows 6 periods of the estimate after the
+* ramp.
 let warm = $temp - 27
 let shape = 1 + 0.55m*(abs(warm) - warm) + 0.2m*(abs(warm) + warm)
 let period = 14.45u*(supply - 1.3)*rc_corner^0.78*shape
@@ -72,9 +75,16 @@ reset
 
 let limit = zero_time + low_time + 10u + 6*period
 
+* The operating point starts from the start testbench's nodesets with direct
+* Newton alone.
+optran 1 0 0 0 10u 0
+* idle npn13G2 start off
+
 save i(vsup) v(vdd_core) v(xdut.xshift.hold_b) v(xdut.trig) v(dcm_out) v(count)
 stop when v(count) > 3.5
-tran 100n $&limit
+* Every whole-sensor transient takes a largest step of 50 ns with the
+* sign-off's reltol (design note on ripple and the time step).
+tran 100n $&limit 0 50n
 wrdata supply.txt i(vsup) v(vdd_core) v(xdut.xshift.hold_b) v(xdut.trig)
 wrdata dcm.txt v(dcm_out)
 

@@ -25,7 +25,8 @@ vcore    vdd_core 0 pwl(0 {vdd_core} {first_droop} {vdd_core} {first_droop + 0.1
 +                       {first_droop + 2.1u} {droop_level} {first_droop + 2.2u} {vdd_core}
 +                       {second_droop} {vdd_core} {second_droop + 0.1u} {droop_level}
 +                       {second_droop + 2.1u} {droop_level} {second_droop + 2.2u} {vdd_core})
-xpins    rst_n trim0 trim1 trim2 trim3 trim4 trim5 vdd_core 0  pins code=32
+.param trim_code = 32
+xpins    rst_n trim0 trim1 trim2 trim3 trim4 trim5 vdd_core 0  pins code={trim_code}
 
 * ------------------------------------------------------------------------------
 *  Sensor and sequencer
@@ -38,7 +39,10 @@ xseq     dcm_out rst_n st_r0 st_r1 st_r2 st_r3 st_r4 st_r5 st_r6 st_r7 chop_r
 cload    dcm_out 0 200f   $ timer input and its routing
 xcount   dcm_out rst_n count 0  period_count level={vdd_core}
 
-.ic v(xdut.ct)=0.5
+* C_T starts above the window, where the reset input of the trigger latch is
+* active, so the latch has one operating point and the run starts in the
+* state that the start testbench solves.
+.ic v(xdut.ct)={vdd - 0.3}
 
 .csparam supply = {vdd}
 .csparam rc_corner = {rsh_rppd/260*cap_carea/1.5e-15}
@@ -58,11 +62,18 @@ alterparam second_droop = $&second_time
 reset
 let limit = 20*period
 
+* The operating point starts from the start testbench's nodesets with direct
+* Newton alone.
+optran 1 0 0 0 10u 0
+* idle npn13G2 start off
+
 save v(dcm_out) i(vsup) v(vdd_core) v(count) v(xdut.xshift.hold_b) v(xdut.xshift.hold)
 + v(xdut.hr0) v(xdut.hr1) v(xdut.hr2) v(xdut.hr3) v(xdut.hr4) v(xdut.hr5) v(xdut.hr6) v(xdut.hr7)
 + v(xdut.hf0) v(xdut.hf1) v(xdut.hf2) v(xdut.hf3) v(xdut.hf4) v(xdut.hf5) v(xdut.hf6) v(xdut.hf7)
 stop when v(count) > 14.5
-tran 100n $&limit
+* Every whole-sensor transient takes a largest step of 50 ns with the
+* sign-off's reltol (design note on ripple and the time step).
+tran 100n $&limit 0 50n
 wrdata dcm.txt v(dcm_out) i(vsup)
 wrdata supply.txt v(vdd_core) v(xdut.xshift.hold_b) v(xdut.xshift.hold)
 wrdata lines.txt v(xdut.hr0) v(xdut.hr1) v(xdut.hr2) v(xdut.hr3) v(xdut.hr4) v(xdut.hr5)

@@ -30,7 +30,8 @@ vcore    vdd_core 0 pwl(0 {vdd_core} {sag_start} {vdd_core} {sag_start + 2u} {fl
 * ------------------------------------------------------------------------------
 *  Pins, sensor and sequencer
 * ------------------------------------------------------------------------------
-xpins    rst_n trim0 trim1 trim2 trim3 trim4 trim5 vdd_core 0  pins code=32
+.param trim_code = 32
+xpins    rst_n trim0 trim1 trim2 trim3 trim4 trim5 vdd_core 0  pins code={trim_code}
 
 xdut     vdd vdd_core 0 trim0 trim1 trim2 trim3 trim4 trim5 dcm_out
 +        st_r0 st_r1 st_r2 st_r3 st_r4 st_r5 st_r6 st_r7 chop_r
@@ -47,7 +48,10 @@ xrises   dcm_out  count_on rises 0  period_count level={vdd_core}
 xfalls   dcm_fall count_on falls 0  period_count level={vdd_core}
 bsteps   steps 0 v = min(v(rises), v(falls))
 
-.ic v(xdut.ct)=0.5
+* C_T starts above the window, where the reset input of the trigger latch is
+* active, so the latch has one operating point and the run starts in the
+* state that the start testbench solves.
+.ic v(xdut.ct)={vdd - 0.3}
 
 .csparam supply = {vdd}
 .csparam rc_corner = {rsh_rppd/260*cap_carea/1.5e-15}
@@ -67,11 +71,18 @@ reset
 
 let limit = 8u + dwell_time + 6*period
 
+* The operating point starts from the start testbench's nodesets with direct
+* Newton alone.
+optran 1 0 0 0 10u 0
+* idle npn13G2 start off
+
 save i(vsup) v(vdd_core) v(dcm_out) v(steps) v(xdut.xshift.hold_b) v(xdut.xshift.hold)
 + v(xdut.hr0) v(xdut.hr1) v(xdut.hr2) v(xdut.hr3) v(xdut.hr4) v(xdut.hr5) v(xdut.hr6) v(xdut.hr7)
 + v(xdut.hf0) v(xdut.hf1) v(xdut.hf2) v(xdut.hf3) v(xdut.hf4) v(xdut.hf5) v(xdut.hf6) v(xdut.hf7)
 stop when v(steps) > 1.5
-tran 100n $&limit
+* Every whole-sensor transient takes a largest step of 50 ns with the
+* sign-off's reltol (design note on ripple and the time step).
+tran 100n $&limit 0 50n
 wrdata supply.txt i(vsup) v(vdd_core) v(dcm_out) v(xdut.xshift.hold_b) v(xdut.xshift.hold)
 wrdata lines.txt v(xdut.hr0) v(xdut.hr1) v(xdut.hr2) v(xdut.hr3) v(xdut.hr4) v(xdut.hr5)
 + v(xdut.hr6) v(xdut.hr7) v(xdut.hf0) v(xdut.hf1) v(xdut.hf2) v(xdut.hf3) v(xdut.hf4)

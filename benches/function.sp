@@ -64,8 +64,16 @@ let period = 14.45u*(@vsup[dc] - 1.3)*rc_corner^0.78*shape*ct_scale
 let limit = 15*period
 let period_us = period*1e6
 echo "predicted_period_us = $&period_us"
+
+* The operating point starts from the nodesets of the start testbench and
+* takes direct Newton alone, so a start that no longer fits fails the run
+* instead of leaving it to gmin stepping.
+optran 1 0 0 0 10u 0
+* idle npn13G2 start off
 stop when v(count) > 8.5
-tran 100n $&limit
+* Every whole-sensor transient takes a largest step of 50 ns with the
+* sign-off's reltol (design note on ripple and the time step).
+tran 100n $&limit 0 50n
 wrdata dcm.txt v(dcm_out) i(vsup)
 wrdata states.txt v(st_r0) v(st_r1) v(st_r2) v(st_r3) v(st_r4) v(st_r5) v(st_r6) v(st_r7)
 + v(st_f0) v(st_f1) v(st_f2) v(st_f3) v(st_f4) v(st_f5) v(st_f6) v(st_f7)

@@ -13,7 +13,9 @@ vtb2    tr_b2 0   {vdd*(1 - floor(trim_code/4)  + 2*floor(trim_code/8))}
 vtb3    tr_b3 0   {vdd*(1 - floor(trim_code/8)  + 2*floor(trim_code/16))}
 vtb4    tr_b4 0   {vdd*(1 - floor(trim_code/16) + 2*floor(trim_code/32))}
 vtb5    tr_b5 0   {vdd*(1 - floor(trim_code/32) + 2*floor(trim_code/64))}
-vct     ct 0 {vdd/2}
+* C_T's level is a parameter, so that a testbench can hold it outside the window
+.param ct_level = {vdd/2}
+vct     ct 0 {ct_level}
 vpark   park 0 {vdd/2}
 btemp   celsius 0 v = temper
 

@@ -21,10 +21,14 @@ sys.path.insert(0, str(ROOT))
 
 from piazza_therm import readout  # noqa: E402
 
+import core_absent_post  # noqa: E402
+import core_sag_post  # noqa: E402
 import function_post  # noqa: E402
 
 TRANSIENT = ROOT / "benches" / "function.sp"
 DC = ROOT / "benches" / "mismatch.sp"
+START = ROOT / "benches" / "start.sp"
+WHOLE_CORE = "xdut.xsensor.xcore"     # bjt_core in the whole-sensor testbenches
 MID_CODE = 32
 CODES = 64
 SEGMENT_OHM = 409.6          # bit 0 of the R_BE trim string
@@ -75,15 +79,15 @@ def idle_bipolars(netlist):
 MISMATCH_SECTIONS = r"(?m)^(\.lib \S+ (?:mos_\w\w|res_\w+|cap_\w+|hbt_\w+))$"
 
 
-def deck(template, temp, vdd=None, code=None, core=None, seed=None, params=None):
+def deck(template, temp, vdd=None, code=None, core=None, seed=None, params=None, start=None):
     """A runnable deck: the corner's header, the netlist and the testbench.
 
     temp, vdd and code replace the corner's temperature, supply and the
     testbench's trim code where given, and params the values of the
-    testbench's own .param lines, where the key "reltol" replaces the
-    simulator's relative tolerance instead. core is the instance path of bjt_core,
+    testbench's own .param lines. core is the instance path of bjt_core,
     whose dummies start off at the marked line. A seed loads the kit's
-    mismatch sections and draws that sample.
+    mismatch sections and draws that sample. start names a file of nodesets
+    that the deck includes.
     """
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
@@ -102,13 +106,7 @@ def deck(template, temp, vdd=None, code=None, core=None, seed=None, params=None)
         body, count = re.subn(r"(?m)^\.param trim_code = \d+$", f".param trim_code = {code}", body)
         if count != 1:
             raise RunError(f"{template.name} sets the trim code {count} times, not once")
-    params = dict(params or {})
-    reltol = params.pop("reltol", None)
-    if reltol is not None:
-        header, count = re.subn(r"(?m)^(\.option .*\breltol=)\S+", rf"\g<1>{reltol}", header)
-        if count != 1:
-            raise RunError(f"the header sets reltol {count} times, not once")
-    for name, value in params.items():
+    for name, value in (params or {}).items():
         body, count = re.subn(rf"(?m)^\.param {name} = \S+$", f".param {name} = {value}", body)
         if count != 1:
             raise RunError(f"{template.name} sets {name} {count} times, not once")
@@ -118,14 +116,16 @@ def deck(template, temp, vdd=None, code=None, core=None, seed=None, params=None)
         body, count = re.subn(r"(?m)^(\s*)\* idle npn13G2 start off\n", start_off, body)
         if count != 1:
             raise RunError(f"{template.name} marks the start of its operating points {count} times, not once")
+    if start is not None:
+        body += f"\n.include {start}\n"
     return f"{title}\n{header}.include {os.environ['SIGNOFF_NETLIST']}\n{body}\n.end\n"
 
 
-def run_ngspice(name, template, temp, vdd=None, code=None, core=None, seed=None, params=None):
+def run_ngspice(name, template, temp, vdd=None, code=None, core=None, seed=None, params=None, start=None):
     """One ngspice run in a folder of its own; returns the folder and its log."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(template, temp, vdd, code, core, seed, params))
+    (folder / "run.sp").write_text(deck(template, temp, vdd, code, core, seed, params, start))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
@@ -137,9 +137,65 @@ def run_ngspice(name, template, temp, vdd=None, code=None, core=None, seed=None,
     return folder, text
 
 
+# ------------------------------------------------------------------------------
+#  Starting point of the whole sensor
+# ------------------------------------------------------------------------------
+# The start testbench holds the sensor's lines as the DC testbenches do and
+# puts the other blocks of piazza_therm beside it on the same nets, so its
+# nodes map onto the whole-sensor testbench by instance and net name.
+
+START_BLOCKS = {"xs": "xdut.xsensor", "xtrigger": "xdut.xtrigger", "xshift": "xdut.xshift", "xdown": "xdut.xdown"}
+INNER_NETS = re.compile(r"vgp|vgc|ct|park|trig|trig_b|ch[rf](_b)?|h[rf](_b)?\d|tr(_b)?\d")
+START_NEEDED = ("xdut.vgp", "xdut.vgc", "xdut.xsensor.line_a", "xdut.park", "xdut.xshift.hold_b", "xdut.xtrigger.q")
+
+
+def whole_node(node):
+    """The whole-sensor testbench's name of a start node, or None for a node it does not have."""
+    block, dot, rest = node.partition(".")
+    if dot:
+        return f"{START_BLOCKS[block]}.{rest}" if block in START_BLOCKS else None
+    if INNER_NETS.fullmatch(node):
+        return f"xdut.{node}"
+    return node if node == "dcm_out" else None
+
+
+def nodesets(text):
+    """Nodeset lines for the whole sensor from the start testbench's printed node voltages."""
+    lines = {}
+    for node, value in re.findall(r"(?m)^(\S+) = (\S+)$", text):
+        whole = None if "#" in node else whole_node(node)
+        if whole is None:
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            raise RunError(f"the start testbench printed {node} = {value!r}") from None
+        if not abs(volts) < 10:
+            raise RunError(f"the start testbench printed {node} = {value}")
+        lines[whole] = f".nodeset v({whole})={volts:.9g}"
+    missing = [node for node in START_NEEDED if node not in lines]
+    if missing:
+        raise RunError(f"the start testbench printed no voltage for {', '.join(missing)}")
+    return "\n".join(lines.values()) + "\n"
+
+
+def start(name, temp, vdd=None, code=MID_CODE):
+    """Solves the start testbench beside a whole-sensor run; returns its nodeset file."""
+    folder, text = run_ngspice(f"{name}/start", START, temp, vdd, code, core="xs.xcore")
+    path = folder / "nodesets.inc"
+    path.write_text(nodesets(text))
+    return path
+
+
+def whole_run(name, template, temp, vdd=None, code=MID_CODE, params=None):
+    """A whole-sensor testbench from the start's nodesets; returns its folder and log."""
+    nodeset_file = start(name, temp, vdd, code)
+    return run_ngspice(name, template, temp, vdd, code, core=WHOLE_CORE, params=params, start=nodeset_file)
+
+
 def transient(name, temp, vdd=None, code=MID_CODE, params=None):
     """One whole-sensor transient; returns its readout."""
-    folder, _ = run_ngspice(name, TRANSIENT, temp, vdd, code, params=params)
+    folder, _ = whole_run(name, TRANSIENT, temp, vdd, code, params=params)
     try:
         return readout.read_file(folder / "dcm.txt", current=True, discard=RELEASED)
     except (OSError, readout.ReadoutError) as error:
@@ -230,11 +286,9 @@ def supply():
 # on vdd, one near three times the output's own frequency, whose beat with the
 # period the eight-period average sees most, and C_T doubled, which halves every
 # charge-domain error, such as the charge that both phase switches pass while
-# trig and trig_b overlap at a crossing. The ripple at 1.1 MHz stopped on a
-# timestep too small in the extracted core at a trig fall with reltol = 1e-4,
-# so that run takes 5e-5.
+# trig and trig_b overlap at a crossing.
 DISTURBANCES = {
-    "ripple_1100k": ({"ripple_v": "50m", "ripple_hz": "1.1meg", "reltol": "5e-5"}, ("slow_cold",)),
+    "ripple_1100k": ({"ripple_v": "50m", "ripple_hz": "1.1meg"}, ("slow_cold",)),
     "ripple_97k":   ({"ripple_v": "50m", "ripple_hz": "97k"}, ("typical",)),
     "ct_doubled":   ({"ct_width": "163.2u"}, ("fast_hot",)),
 }
@@ -256,9 +310,28 @@ def function(every=False):
         print(f"{name}_spread_c = {result['readout'].spread_c:.5f}")
 
 
+# Ripple of 50 mV on vdd at eight frequencies spread evenly on a log scale from
+# 10 kHz to 2 MHz, each against the clean run at the same tolerance.
+SWEEP_HZ = [10e3 * 200 ** (step / 7) for step in range(8)]
+
+
+def ripple_sweep():
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    jobs = {"function": (temp,)}
+    jobs.update({f"ripple_{hz / 1e3:.0f}k": (temp, None, MID_CODE, {"ripple_v": "50m", "ripple_hz": f"{hz:.0f}"})
+                 for hz in SWEEP_HZ})
+    results = in_parallel(run_function, jobs)
+    clean = results.pop("function")["readout"]
+    print(f"reading_c = {clean.reading_c:.5f}")
+    print(f"spread_c = {clean.spread_c:.5f}")
+    for name, result in results.items():
+        print(f"{name}_shift_c = {result['readout'].reading_c - clean.reading_c:.5f}")
+        print(f"{name}_spread_c = {result['readout'].spread_c:.5f}")
+
+
 def run_function(name, temp, vdd=None, code=MID_CODE, params=None):
     """One function transient; returns its readout and, for the clean run, the post's figures."""
-    folder, _ = run_ngspice(name, TRANSIENT, temp, vdd, code, params=params)
+    folder, _ = whole_run(name, TRANSIENT, temp, vdd, code, params=params)
     try:
         result = {"readout": readout.read_file(folder / "dcm.txt", current=True, discard=RELEASED)}
         if name == "function":
@@ -268,12 +341,39 @@ def run_function(name, temp, vdd=None, code=MID_CODE, params=None):
     return result
 
 
+# Core-rail testbenches of the whole sensor: each runs from the start's
+# nodesets, and its post reads the records. droop_level comes from an 'at'
+# setting of the core_droop bench.
+RAIL_POSTS = {"core_absent": core_absent_post, "core_sag": core_sag_post, "core_droop": None}
+RAIL_PARAMETERS = ("droop_level",)
+
+
+def rail(bench):
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    params = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in RAIL_PARAMETERS
+              if f"SIGNOFF_{name.upper()}" in os.environ}
+    folder, _ = whole_run(bench, ROOT / "benches" / f"{bench}.sp", temp, params=params)
+    post = RAIL_POSTS[bench]
+    if post is None:
+        return
+    try:
+        lines = post.evaluate(folder, temp)
+    except (OSError, RuntimeError, ValueError) as error:
+        raise RunError(f"{bench}: {error}") from None
+    print("\n".join(lines))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("function", "disturbances", "mismatch", "reading", "supply"))
+    parser.add_argument("bench", choices=("function", "disturbances", "ripple_sweep", "mismatch", "reading", "supply",
+                                          *RAIL_POSTS))
     bench = parser.parse_args().bench
     try:
-        {"function": function, "disturbances": lambda: function(every=True), "mismatch": mismatch,
+        if bench in RAIL_POSTS:
+            rail(bench)
+            return 0
+        {"function": function, "disturbances": lambda: function(every=True), "ripple_sweep": ripple_sweep,
+         "mismatch": mismatch,
          "reading": reading, "supply": supply}[bench]()
     except RunError as error:
         print(f"sensor_runs: {error}", file=sys.stderr)

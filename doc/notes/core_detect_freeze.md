@@ -20,4 +20,4 @@ The same failing operating point with convergence aids: nodesets on `hold`, `ena
 
 ## 5 State
 
-The landed detector stays. Its freeze and deglitch, and trim lines kept through a sag, stand in `signoff/pending`. A whole-sensor operating point that converges without gmin stepping is what a new detector needs first, for example from nodesets of the analog core's nodes at each corner, as the DC testbench of the eight states has.
+The landed detector stays. Its freeze and deglitch, and trim lines kept through a sag, stand in `signoff/pending`. A whole-sensor operating point that converges without gmin stepping is what a new detector needs first. It now exists: every whole-sensor testbench starts from the nodesets of a start testbench and runs direct Newton, and a scratch copy with one extra inverter on the detector's output converged that way at the three corners (design note on the whole-sensor operating point). The freeze itself has not been rebuilt on it yet.

@@ -1,13 +1,79 @@
-# Timestep too small under 1.1 MHz ripple
+# Ripple and the time step
 
 ## 1 Failure
 
-After the trigger's lower threshold was moved to the P units' gate line, the function transient with a 50 mV sine at 1.1 MHz on vdd stopped at typical with "timestep too small" in an npn13G2 of the extracted core, at a falling edge of trig (128.6 us). The clean run and the 97 kHz run finished.
+With a 50 mV sine on vdd, whole-sensor transients stopped with "timestep too
+small", naming an npn13G2 of the core. At 1.1 MHz and typical the first cut of
+the disturbance runs stopped at a falling edge of trig, and the row's run was
+given reltol = 5e-5 while its clean reference ran at 1e-4, so its shift held
+the tolerance's own effect. Later runs of the function testbench at typical
+(reltol = 1e-4, largest step 100 ns, schematic with the extracted core and
+resistors) stopped at 943 kHz and 1.1 MHz with the gmin-stepping operating
+point, and at 0.8, 0.9, 1.0, 1.1 and 1.2 MHz (all five) with the start
+testbench of the design note on the whole-sensor operating point.
 
-## 2 Tries
+## 2 Cause
 
-Each was one run of the same deck at typical. A 1 Ohm source resistance, a ripple phase of 90 degrees, 1.0 MHz instead of 1.1 MHz, gmin = 1e-11, itl4 = 100 and the trapezoidal method all stopped the same way at a later or earlier falling edge. Tightening reltol from 1e-4 to 5e-5 finished, in 406 CPU-s against about 260 for the clean run.
+In the four stops whose waveforms were recorded, C_T was 2.58 to 2.61 V,
+near the upper threshold, trig was still high and no line was switching, and
+in the one record that held it, over_b had just begun to leave vdd. The steps before each stop were 53 to 100 ns,
+so a 1 MHz ripple was sampled about ten times a period. From that point every
+shorter step failed as well, down to 1e-19 s. The first failed iteration put
+NaN into the solution ("The temperature limiting function received NaN" in
+the log), and with `set ngdebug` every retry reported every node as NaN, so
+the run could not recover once the NaN had occurred. The npn13G2 that the log
+names is only the first device whose convergence test runs. The mechanism
+inside the solver was not traced further.
+
+The following variants were run from the start testbench at typical, each
+once, on the stop at 0.8 MHz (32.95 us) with self-heating off in every
+npn13G2 of the core, to 33.1 us.
+
+| Variant | Result |
+|---|---|
+| reference, self-heating off | stops at 32.95 us |
+| abstol = 1e-11, vntol = 1e-5, gmin = 1e-15 | stop within 4 ns of it |
+| abstol = 1e-13, chgtol = 1e-16, no rshunt, trapezoidal rule | pass 33.1 us |
+| reltol = 5e-5 | passes 33.1 us |
+
+A pass at one instant shows little, because any change moves the whole
+trajectory. The variants were therefore also run at 0.8, 0.9, 1.0, 1.1 and
+1.2 MHz (self-heating at the kit's default), as follows.
+
+| Variant | Run to | Stopped |
+|---|---|---|
+| reference (reltol 1e-4, step 100 ns), extracted core | end of run | 5 of 5 |
+| the same, self-heating off in every npn13G2 of the core | end of run | 5 of 5 |
+| schematic core | end of run | 5 of 5 |
+| no rshunt | end of run | 5 of 5 |
+| abstol = 1e-13 | end of run | 2 of 2 run |
+| every rppd of the cells an ideal resistor (rz2 kept), schematic core | 70 us | 3 of 5 |
+| trapezoidal rule, schematic core | 70 us | 4 of 5 |
+| largest step 50 ns, schematic core | 70 us | 0 of 5 |
+| reltol = 5e-5, schematic core | 70 us | 0 of 5 |
+| reltol = 2e-4, largest step 50 ns, extracted core, with 943 kHz and 2 MHz | 70 us | 0 of 7 |
+
+Looser tolerances stopped even without ripple: reltol = 3e-4 at 91 us and
+1e-3 at 22 us, both with a 50 ns step (extracted core, typical, one run
+each).
 
 ## 3 Fix
 
-The 1.1 MHz run takes reltol = 5e-5, set by the function bench for that run alone. Its shift against the clean run (at 1e-4) therefore holds the effect of the tighter tolerance too. That effect alone, a clean run at 5e-5, was not run.
+The stops depend on the step and the tolerance, not on the ripple's
+frequency. At reltol = 2e-4 and a 50 ns step, which passed all seven runs to
+70 us, the ripple sweep of section 4 stopped 4 of its 16 runs (10, 21 and
+97 kHz at typical, 45 kHz at slow_cold), and reltol = 3e-4 stopped a clean
+run. Every whole-sensor transient (function, start-up, core_absent, core_sag
+and core_droop testbenches) therefore keeps the sign-off's reltol = 1e-4 and
+takes a largest step of 50 ns instead of 100 ns, and no run has a tolerance of
+its own. A clean run at typical read 26.96382 C at this setting against
+26.96407 C at 100 ns, and took 237 against 217 CPU-s (one run each). No
+cheaper setting was found: every looser tolerance stopped some run.
+
+## 4 Results
+
+`make ripple_sweep` ran 50 mV on vdd at eight frequencies from 10 kHz to
+2 MHz at typical and at slow_cold, each against the clean run at the same
+setting, and every run finished (schematic with the extracted core and
+resistors, 101 CPU-minutes and 15 minutes on this machine). The datasheet
+gives the shifts and spreads.

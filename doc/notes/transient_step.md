@@ -10,4 +10,7 @@ The core switches break before they make, so a unit that changes lines carries n
 
 ## 3 Fix
 
-None in the circuit. The benches keep a 100 ns step and reltol 1e-4, with which every sign-off transient has run.
+None in the circuit. The benches kept a 100 ns step and reltol 1e-4 until
+supply ripple stopped runs at that setting too. Every whole-sensor transient
+now takes a largest step of 50 ns and reltol = 2e-4 (design note on ripple and
+the time step).
