@@ -82,8 +82,8 @@ optran 1 0 0 0 10u 0
 
 save i(vsup) v(vdd_core) v(xdut.xshift.hold_b) v(xdut.trig) v(dcm_out) v(count)
 stop when v(count) > 3.5
-* Every whole-sensor transient takes a largest step of 50 ns with the
-* sign-off's reltol (design note on ripple and the time step).
+* Every whole-sensor transient takes a largest step of 50 ns (design note on
+* ripple and the time step).
 tran 100n $&limit 0 50n
 wrdata supply.txt i(vsup) v(vdd_core) v(xdut.xshift.hold_b) v(xdut.trig)
 wrdata dcm.txt v(dcm_out)

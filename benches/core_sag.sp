@@ -80,8 +80,8 @@ save i(vsup) v(vdd_core) v(dcm_out) v(steps) v(xdut.xshift.hold_b) v(xdut.xshift
 + v(xdut.hr0) v(xdut.hr1) v(xdut.hr2) v(xdut.hr3) v(xdut.hr4) v(xdut.hr5) v(xdut.hr6) v(xdut.hr7)
 + v(xdut.hf0) v(xdut.hf1) v(xdut.hf2) v(xdut.hf3) v(xdut.hf4) v(xdut.hf5) v(xdut.hf6) v(xdut.hf7)
 stop when v(steps) > 1.5
-* Every whole-sensor transient takes a largest step of 50 ns with the
-* sign-off's reltol (design note on ripple and the time step).
+* Every whole-sensor transient takes a largest step of 50 ns (design note on
+* ripple and the time step).
 tran 100n $&limit 0 50n
 wrdata supply.txt i(vsup) v(vdd_core) v(dcm_out) v(xdut.xshift.hold_b) v(xdut.xshift.hold)
 wrdata lines.txt v(xdut.hr0) v(xdut.hr1) v(xdut.hr2) v(xdut.hr3) v(xdut.hr4) v(xdut.hr5)

@@ -71,8 +71,8 @@ echo "predicted_period_us = $&period_us"
 optran 1 0 0 0 10u 0
 * idle npn13G2 start off
 stop when v(count) > 8.5
-* Every whole-sensor transient takes a largest step of 50 ns with the
-* sign-off's reltol (design note on ripple and the time step).
+* Every whole-sensor transient takes a largest step of 50 ns (design note on
+* ripple and the time step).
 tran 100n $&limit 0 50n
 wrdata dcm.txt v(dcm_out) i(vsup)
 wrdata states.txt v(st_r0) v(st_r1) v(st_r2) v(st_r3) v(st_r4) v(st_r5) v(st_r6) v(st_r7)

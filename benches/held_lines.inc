@@ -20,7 +20,7 @@ vpark   park 0 {vdd/2}
 btemp   celsius 0 v = temper
 
 * phase 2s charges in state s (st_f = s - 1), phase 2s + 1 discharges (st_f = s)
-.param phase   = 0
+.param phase = 0
 .param state_r = {floor(phase/2 + 0.25)}
 .param state_f = {floor(phase/2 + 0.75) - 1 + 8*(phase < 0.5)}
 

@@ -187,9 +187,10 @@ def start(name, temp, vdd=None, code=MID_CODE):
     return path
 
 
-def whole_run(name, template, temp, vdd=None, code=MID_CODE, params=None):
-    """A whole-sensor testbench from the start's nodesets; returns its folder and log."""
-    nodeset_file = start(name, temp, vdd, code)
+def whole_run(name, template, temp, vdd=None, code=MID_CODE, params=None, nodeset_file=None):
+    """A whole-sensor testbench from a start's nodesets, its own unless given; returns its folder and log."""
+    if nodeset_file is None:
+        nodeset_file = start(name, temp, vdd, code)
     return run_ngspice(name, template, temp, vdd, code, core=WHOLE_CORE, params=params, start=nodeset_file)
 
 
@@ -295,11 +296,16 @@ DISTURBANCES = {
 
 
 def function(every=False):
-    """The function run at the corner, and against it the disturbances that the corner takes, or every one."""
+    """The function run at the corner, and against it the disturbances that the corner takes, or every one.
+
+    A disturbance leaves the operating point as it is, so every run starts
+    from the clean run's start.
+    """
     temp = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    jobs = {"function": (temp,)}
-    jobs.update({name: (temp, None, MID_CODE, params) for name, (params, places) in DISTURBANCES.items()
+    shared = start("function", temp)
+    jobs = {"function": (temp, None, MID_CODE, None, shared)}
+    jobs.update({name: (temp, None, MID_CODE, params, shared) for name, (params, places) in DISTURBANCES.items()
                  if every or corner in places})
     results = in_parallel(run_function, jobs)
     clean = results.pop("function")
@@ -317,8 +323,10 @@ SWEEP_HZ = [10e3 * 200 ** (step / 7) for step in range(8)]
 
 def ripple_sweep():
     temp = float(os.environ["SIGNOFF_TEMP"])
-    jobs = {"function": (temp,)}
-    jobs.update({f"ripple_{hz / 1e3:.0f}k": (temp, None, MID_CODE, {"ripple_v": "50m", "ripple_hz": f"{hz:.0f}"})
+    shared = start("function", temp)
+    jobs = {"function": (temp, None, MID_CODE, None, shared)}
+    jobs.update({f"ripple_{hz / 1e3:.0f}k": (temp, None, MID_CODE, {"ripple_v": "50m", "ripple_hz": f"{hz:.0f}"},
+                                             shared)
                  for hz in SWEEP_HZ})
     results = in_parallel(run_function, jobs)
     clean = results.pop("function")["readout"]
@@ -329,9 +337,9 @@ def ripple_sweep():
         print(f"{name}_spread_c = {result['readout'].spread_c:.5f}")
 
 
-def run_function(name, temp, vdd=None, code=MID_CODE, params=None):
+def run_function(name, temp, vdd=None, code=MID_CODE, params=None, nodeset_file=None):
     """One function transient; returns its readout and, for the clean run, the post's figures."""
-    folder, _ = whole_run(name, TRANSIENT, temp, vdd, code, params=params)
+    folder, _ = whole_run(name, TRANSIENT, temp, vdd, code, params=params, nodeset_file=nodeset_file)
     try:
         result = {"readout": readout.read_file(folder / "dcm.txt", current=True, discard=RELEASED)}
         if name == "function":

@@ -24,6 +24,12 @@ xs      vdd 0 ct park trig trig_b
 
 .include $ROOT/benches/held_sensor.inc
 
+* Phase 1 discharges in state 0, and C_T sits where the whole-sensor
+* testbenches start it, 0.3 V below vdd. A parameter's last definition holds,
+* so these replace the held lines' defaults.
+.param phase    = 1
+.param ct_level = {vdd - 0.3}
+
 * ------------------------------------------------------------------------------
 *  Trigger, shifters and down-shifter
 * ------------------------------------------------------------------------------
@@ -64,19 +70,37 @@ xshift  vdd vdd_core 0 trim0 trim1 trim2 trim3 trim4 trim5
 xtrigger ct trig trig_b park vgp vdd 0  schmitt
 xdown   trig dcm_out vdd_core vdd 0  level_down
 
+* ------------------------------------------------------------------------------
+*  Starting point of the latches
+* ------------------------------------------------------------------------------
+* Each latch of a shifter takes the state of its held input: n1 low and n2 high
+* for a line that is high. C_T above the window sets the trigger's latch with
+* q low.
+.func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k + 1))}
+.nodeset
++ v(xshift.xur0.n1)=0       v(xshift.xur0.n2)={vdd}   v(xshift.xuf0.n1)=0       v(xshift.xuf0.n2)={vdd}
++ v(xshift.xur1.n1)={vdd}   v(xshift.xur1.n2)=0       v(xshift.xuf1.n1)={vdd}   v(xshift.xuf1.n2)=0
++ v(xshift.xur2.n1)={vdd}   v(xshift.xur2.n2)=0       v(xshift.xuf2.n1)={vdd}   v(xshift.xuf2.n2)=0
++ v(xshift.xur3.n1)={vdd}   v(xshift.xur3.n2)=0       v(xshift.xuf3.n1)={vdd}   v(xshift.xuf3.n2)=0
++ v(xshift.xur4.n1)={vdd}   v(xshift.xur4.n2)=0       v(xshift.xuf4.n1)={vdd}   v(xshift.xuf4.n2)=0
++ v(xshift.xur5.n1)={vdd}   v(xshift.xur5.n2)=0       v(xshift.xuf5.n1)={vdd}   v(xshift.xuf5.n2)=0
++ v(xshift.xur6.n1)={vdd}   v(xshift.xur6.n2)=0       v(xshift.xuf6.n1)={vdd}   v(xshift.xuf6.n2)=0
++ v(xshift.xur7.n1)={vdd}   v(xshift.xur7.n2)=0       v(xshift.xuf7.n1)={vdd}   v(xshift.xuf7.n2)=0
++ v(xshift.xurc.n1)={vdd}   v(xshift.xurc.n2)=0       v(xshift.xufc.n1)={vdd}   v(xshift.xufc.n2)=0
++ v(xshift.xut0.n1)={vdd*(1 - bit(trim_code, 0))}     v(xshift.xut0.n2)={vdd*bit(trim_code, 0)}
++ v(xshift.xut1.n1)={vdd*(1 - bit(trim_code, 1))}     v(xshift.xut1.n2)={vdd*bit(trim_code, 1)}
++ v(xshift.xut2.n1)={vdd*(1 - bit(trim_code, 2))}     v(xshift.xut2.n2)={vdd*bit(trim_code, 2)}
++ v(xshift.xut3.n1)={vdd*(1 - bit(trim_code, 3))}     v(xshift.xut3.n2)={vdd*bit(trim_code, 3)}
++ v(xshift.xut4.n1)={vdd*(1 - bit(trim_code, 4))}     v(xshift.xut4.n2)={vdd*bit(trim_code, 4)}
++ v(xshift.xut5.n1)={vdd*(1 - bit(trim_code, 5))}     v(xshift.xut5.n2)={vdd*bit(trim_code, 5)}
++ v(xtrigger.q)=0           v(xtrigger.q_b)={vdd}
+
 .control
 set num_threads=1
 
-* Phase 1 discharges in state 0. C_T sits where the whole-sensor testbenches
-* start it, 0.3 V below vdd.
-let level = @vsup[dc] - 0.3
-alterparam phase = 1
-alterparam ct_level = $&level
-reset
-
-* The shifters' latches defeat direct Newton, so gmin and source stepping may
-* follow. Each block sits on held nets, so a change in one block leaves the
-* others' solution as it was. The transient fallback stays off.
+* Gmin and source stepping may follow direct Newton here. Each block sits on
+* held nets, so a change in one block leaves the others' solution as it was.
+* The transient fallback stays off.
 optran 1 1 1 0 10u 0
 * idle npn13G2 start off
 op

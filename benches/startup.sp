@@ -67,8 +67,8 @@ let shape = 1 + 0.55m*(abs(warm) - warm) + 0.2m*(abs(warm) + warm)
 let period = 14.45u*(supply - 1.3)*rc_corner^0.78*shape
 let limit = 200u + 15*period
 stop when v(count) > 10.5
-* Every whole-sensor transient takes a largest step of 50 ns with the
-* sign-off's reltol (design note on ripple and the time step).
+* Every whole-sensor transient takes a largest step of 50 ns (design note on
+* ripple and the time step).
 tran 100n $&limit 0 50n
 wrdata startup.txt v(vdd) v(ptat) v(xdut.vgp) v(xdut.xsensor.xbias.kick) v(dcm_out)
 wrdata dcm.txt v(dcm_out)

@@ -12,7 +12,9 @@ twelve findings that remained are listed below with the fix that went into the
 plan and the test or run of this project that covers each one. A second review
 of the plan for the later steps added R13 to R17 (section 4), the repairs
 of the first cut are listed in section 5, and a third review of the landed
-design and of the work beyond the specification added R18 to R32 (section 6).
+design and of the work beyond the specification added R18 to R32 (section 6),
+and a fourth review of the landing of the robustness step added R33 to R47
+(section 7).
 A finding is
 marked *covered* only where that test or run exists in the project now, and
 *later* where its bench or part is still listed in ``signoff/pending``.
@@ -360,15 +362,13 @@ with the extracted core and resistors.
      - ``core_unit_match`` and ``resistors_alpha`` ran an identical
        capacitance-only extraction without mismatch and could not fail.
      - blocks
-     - Gradient rows by drawn position: the reading shift between Q3 and the
-       core under a 1 C linear gradient (dtemp written per npn13G2 from the
-       GDS), and the alpha shift under a 1 % linear sheet gradient.
-     - ``core_gradient`` (0.003 / 0.004 / 0.002 C, limit 0.02 C) with the
-       planted slip ``core_q3_to_one_side`` (-0.058 C at typical), and
+     - Gradient rows by drawn position, with dtemp written per npn13G2 from
+       the GDS and each rppd scaled by a 1 % linear sheet gradient. The core's
+       row became a fixed gradient per millimetre with Q3's temperature as its
+       figure (R38).
+     - ``core_gradient`` and ``core_gradient_reading`` (R38), and
        ``resistors_gradient`` (0.017 %, limit 0.03 %) with
-       ``ptat_segments_at_one_end`` (0.464 %); both slips pass LVS. The core
-       row cannot see a Q3 placement at fast_hot, where D is near 0.5:
-       covered at typical and slow_cold.
+       ``ptat_segments_at_one_end`` (0.464 %); both slips pass LVS: covered.
    * - R20
      - After the first release a droop that crosses the detector's
        assertion forces state 0 and trim code 0, about 6 C low for that
@@ -481,3 +481,139 @@ with the extracted core and resistors.
        drawn.
      - Later.
 
+7 Fourth review
+===============
+
+The landing of the robustness step was read once more, by reading and
+arithmetic and with runs of scratch copies. The following table gives each
+finding with its failing case, its severity, its fix or the step that will
+carry it, and the test or run that covers it. Figures are from the runs
+named, on the schematic with the extracted core and resistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R33
+     - The whole-sensor operating point converged only through dynamic gmin
+       stepping, and three versions of the detector's freeze lost it at
+       slow_cold.
+     - blocks
+     - The drawn core's dummies start off, and every whole-sensor bench
+       solves a start testbench first (every block on held lines) whose node
+       voltages become its nodesets; the whole-sensor operating point then
+       runs direct Newton alone (design note on the whole-sensor operating
+       point).
+     - R33_STATUS
+   * - R34
+     - Under a 50 mV ripple on vdd the transient stopped with 'timestep too
+       small' in an npn13G2 of the core at some frequencies, and the
+       1.1 MHz row ran at a tolerance of its own.
+     - blocks
+     - R34_FIX
+     - R34_STATUS
+   * - R35
+     - The re-assert level of the detector lies about 13 +- 5.5 mV above the
+       highest of 24 shifter flip levels at ff, 3.0 V, -40 C, and the release
+       near 1.068 V at mean + 3 sigma at ss, 3.6 V, -40 C.
+     - costs margin
+     - Carried by the step of the core-rail margins.
+     - Later.
+   * - R36
+     - No bench powers vdd up while vdd_core is absent.
+     - costs margin
+     - Carried by the step of the core-rail margins.
+     - Later.
+   * - R37
+     - The flow's DRC ran the platform's minimal deck (about 77 rules) while
+       the count claimed every rule of the kit's deck.
+     - cosmetic
+     - ``flow/config.mk`` sets the kit's whole deck, and ``flow/run.py``
+       adds up the parts of a rule that the deck checks in several parts.
+     - ``flow_violations``: 491 rules listed, 0 errors in one ``make flow``
+       run (note on the fill of the sequencer's block): covered.
+   * - R38
+     - The core's gradient row scaled 1 C between the outermost devices, so a
+       Q3 drawn farther away or a larger array read no worse, x and y alone
+       understated a diagonal, and the D-weighted figure could not see Q3 at
+       fast_hot.
+     - costs margin
+     - A fixed 10 K/mm in x, y and both diagonals, and Q3's temperature
+       against the mean of the core units in kelvin as the row's figure at
+       every corner, the reading shift beside it as a row of its own.
+     - ``core_gradient``: drawing 0.000 K, planted slip +0.124 K at all
+       three corners (limit 0.025 K); a scratch copy with Q3 a further 20 um
+       away read +0.324 K (note on the gradient rows): covered.
+   * - R39
+     - The generated tables listed two rows that the configuration no longer
+       has and lacked fourteen, and documents gave an earlier revision's
+       figures as this one's.
+     - cosmetic
+     - ``tests/test_tables.py`` fails when a generated table's rows differ
+       from the configurations' rows, and the tables are regenerated from
+       the sign-off run they name.
+     - That pytest: covered.
+   * - R40
+     - A planted fault's comment claimed a second failing row that no entry
+       checks and a hysteresis that was never measured.
+     - cosmetic
+     - The comments of ``core_detect_hysteresis_wide`` and
+       ``core_q3_to_one_side`` claim only what their entries check.
+     - The fault entries: covered.
+   * - R41
+     - The trigger's lower threshold follows the P units' current, so OP1's
+       chopper steps move it each period, which the DC mismatch bench cannot
+       see.
+     - cosmetic
+     - None needed. In four fixed-seed mismatch samples at typical, run as
+       whole-sensor transients with the sensor first in the netlist so that
+       the DC bench and the transient draw the same sample, transient less
+       DC read +0.047, +0.047, +0.056 and +0.054 C against +0.045 C without
+       mismatch, and the per-period spreads were 6 to 11 % wider. The
+       eight-period average holds within 0.01 C.
+     - The run of a scratch copy recorded in the review; not rerun in this
+       project.
+   * - R42
+     - Nothing tells the controller's timer which averages span an assertion
+       of the detector or the first periods after reset.
+     - costs margin
+     - Carried by the step of ``dcm_valid``.
+     - Later.
+   * - R43
+     - A ``dcm_valid`` sampled by trig flops misses an assertion between two
+       edges.
+     - blocks
+     - Carried by the step of ``dcm_valid``: an asynchronous clear released
+       through two trig flops.
+     - Later.
+   * - R44
+     - A frozen shifter latch holding a high output keeps it only about 4 us
+       at fast_hot.
+     - blocks
+     - Carried by the step of the detector's freeze: the trim lines are
+       forced after the deglitch like the state lines.
+     - Later.
+   * - R45
+     - The margin figures as first written took the re-assert level against
+       a nominal shifter and named one remedy for both rows.
+     - blocks
+     - Carried by the step of the core-rail margins, as R35.
+     - Later.
+   * - R46
+     - A sag dwelling 10 mV either side of the detector's re-assert level
+       cannot fail on a nominal sensor.
+     - blocks
+     - Carried by the step of the core-rail margins: margin rows judge the
+       band, the sag rows the forced state.
+     - Later.
+   * - R47
+     - The work as first cut did not fit the CI budget of 180 CPU-minutes.
+     - blocks
+     - The work is split into three steps, each with its CPU allotment; this
+       one's start testbench and the step of R34 add R47_COST.
+     - Clean-clone CPU time recorded in the README: R47_STATUS.

@@ -180,10 +180,10 @@ check and the misplacement's from its fault check.
 The weights of Q3's and the core's temperature in D are equal near D = 0.5,
 so at fast_hot (125 C) the reading shift cannot see a Q3 misplacement, and
 `core_gradient` catches it there. A scratch copy with Q3 moved a further
-20 um from the core read +0.324 K at typical (extracted layout). The resistors
-keep a gradient scaled to the array, because the sheet gradient per
-millimetre that follows from the same assumption is too small to fail their
-planted misplacement.
+20 um from the core read +0.324 K at typical (extracted layout). The resistors'
+row keeps its 1 % sheet gradient across the array, a process gradient. The
+10 K/mm thermal gradient gives only about 0.17 %/mm through the rppd's
+temperature coefficient of 170 ppm/K.
 
 ### 4.2 Crossings
 
@@ -311,7 +311,7 @@ project, and each must make its row fail. The following table lists them.
 | layout | `tests/faults/core_q3_to_one_side.patch` | Q3's units gathered in one half of the core array | `core_gradient` |
 | layout | `tests/faults/ptat_segments_at_one_end.patch` | R_PTAT's segments grouped at one end of the array | `resistors_gradient` |
 | circuit | `tests/faults/core_detect_defeated.patch` | the detector's hold output misnamed, so the shifters' force inputs float | `core_ramp_lines` |
-| circuit | `tests/faults/core_detect_hysteresis_wide.patch` | the detector's hysteresis switch across twelve devices of its string, about 100 mV | `core_sag_lines` |
+| circuit | `tests/faults/core_detect_hysteresis_wide.patch` | the detector's hysteresis switch across twelve devices of its string instead of two | `core_sag_lines` |
 | circuit | `tests/faults/folding_chopper_line_swapped.patch` | one folding-chopper switch of the op-amp on the inverted chopper line | `opamp_gain` |
 | circuit, model | `tests/faults/q3_bias_at_unit_width.patch` | Q3's bias legs drawn at the P unit's width | `model_nominal_accuracy_fast_hot` |
 | logic | `tests/faults/falling_copy_on_rising_edge.patch` | the falling copy clocked on the rising edge of trig | `logic_bench` |
@@ -378,6 +378,13 @@ on this machine.
 
     make -j3 disturbances
 
+The following command runs a 50 mV sine on vdd at eight frequencies spread
+evenly on a log scale from 10 kHz to 2 MHz, each against the clean run, at
+typical and at slow_cold into `build/ripple_sweep`. The datasheet records its
+figures.
+
+    make -j2 ripple_sweep
+
 The core rail's slow cases run outside CI with the following commands: a 1 ms
 ramp of vdd_core on the detector and the 24 shifters at the three corners, and
 two droops of vdd_core in the whole sensor at slow_cold whose state sequence
@@ -404,25 +411,38 @@ packages into `build/venv`.
 
 ## 7 Simulation time
 
-A whole-sensor transient starts from a converged operating point and stops at
-the eleventh rising edge of `dcm_out` after reset (the fourth after the ramp
-in the core_absent bench), counted by a 4-bit counter in the testbench
-(`benches/period_count.inc`). An estimate of the period, fitted to the first
-cut at the three sign-off corners, only sets a time limit of 15 periods. The
-largest step is 100 ns, because 200 ns stopped on a timestep too small in the
-extracted core (doc/notes). One such transient took about 4 to 6 CPU minutes
-on this machine's ngspice 45, depending on the load.
+A whole-sensor transient starts from an operating point found by direct
+Newton from the nodesets of a start testbench (`benches/start.sp`), which the
+same bench run solves first at the same corner, temperature, supply and trim
+code: the sensor on held lines as in the DC testbenches, with the trigger, the
+shifters and the down-shifter beside it on the same nets. The drawn core's
+dummies start off. A start that no longer fits stops the bench, because the
+whole-sensor operating point has no fallback to gmin stepping (design note on
+the whole-sensor operating point). The start-up testbench starts from zero
+supplies and needs no start.
 
-The sign-off of this revision (`make signoff` in the working tree, with this
-machine's ngspice on 8 cores) took 34 minutes of wall time and 214 CPU
-minutes, and ended with SIGNOFF PASS for bjt_core, resistors and
-piazza_therm. Its spec group took 27 minutes and its three planted faults
-6.5. The model bench adds one whole-sensor transient and the block runs at
-each corner, about 11 CPU minutes at typical. The previous revision's landing
-took 1778 s in CI, about as long as its clean-clone run here, so CI's ngspice
-build was not the several-times-slower one of the first cut. A clean-clone
-run of `.ci/run` of this revision in a new folder with an empty HOME took
-1736 s (29 min) and ended with rc 0: 93 tests passed, and SIGNOFF PASS for
-bjt_core, resistors and piazza_therm (spec group 22.5 minutes, planted faults
-5.7). In that run the lock check was not applicable, because the clone has no
-`../shared/lock` beside it.
+The transient stops at a counted rising edge of `dcm_out`, counted by a 4-bit
+counter in the testbench (`benches/period_count.inc`). The function
+testbench, which the function, reading, supply and model benches run, starts
+with C_T above the trigger window and with the sequencer's reset synchroniser
+released (its d_cosim wrapper), so it averages whole periods 1 to 8 and stops
+at the ninth rising edge. The start-up bench releases reset itself and
+averages whole periods 3 to 10 after the release, as the user must. An
+estimate of the period, fitted to the first cut at the three sign-off
+corners, only sets a time limit of 15 periods. Every whole-sensor transient
+runs with a largest step of 50 ns at the sign-off's reltol = 1e-4, and every
+bench of the sensor puts 1 fA/V from each node to ground (rshunt = 1e15). With
+these a 50 mV ripple on vdd from 10 kHz to 2 MHz runs to the end at typical
+and slow_cold (`make ripple_sweep`), while a 100 ns step stopped runs between
+0.8 and 1.2 MHz, a 1 pA/V shunt stopped the start-up run at slow_cold, and
+looser tolerances stopped some runs even without ripple (design note on
+ripple and the time step).
+
+CI runs on a machine that may have only two cores and must finish within
+120 minutes, so the whole `.ci/run` is held to 180 CPU-minutes. Each case of
+the core rail and the supply runs at one corner, inside a bench that already
+runs there where it can (the disturbances in the function bench), and the
+planted faults rerun short benches. The measured clean-clone runs are given
+in the following table.
+
+CLEAN_CLONE_RUNS

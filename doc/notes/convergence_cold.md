@@ -22,3 +22,12 @@ singular during the first iterations.
 bias current in the sensor (1 uA) and far below the leakage of the devices at
 125 C. The operating point of the whole sensor then converges at -40 C after
 dynamic gmin stepping.
+
+## Later change
+
+The whole-sensor testbenches now start from nodesets (design note on the
+whole-sensor operating point), and the shunt of 1e12 made the start-up run
+at slow_cold stop during the supply ramp (design note on ripple and the time
+step). The sensor's configuration therefore takes `rshunt=1e15`, 1 fA/V from
+each node, which is still above the leakage at -40 C. The drawn blocks'
+configurations keep 1e12.

@@ -47,7 +47,9 @@ testbenches do, in the state in which the whole sensor starts (state 0,
 discharging, C_T 0.3 V below vdd), and places the trigger, the shifters with
 the detector and the down-shifter beside it on the same nets, so the loop
 through the sequencer is open and each block is solved on held inputs. Its
-own operating point may use gmin and source stepping. Its node voltages,
+own operating point may use gmin and source stepping. The shifters' latches
+and the trigger's latch get nodesets at the logic levels of their held
+inputs, with which the start converged in direct Newton at typical. Its node voltages,
 mapped by instance and net name, become nodesets of the whole-sensor
 testbench (`benches/sensor_runs.py`), whose operating point then runs direct
 Newton alone (`optran 1 0 0`) with the dummies started off, so a start that
@@ -59,4 +61,29 @@ needs no start.
 
 ## 4 Results
 
-RESULTS_PLACEHOLDER
+With the start, the function testbench's operating point converged in direct
+Newton at typical, slow_cold and fast_hot: its logs hold no note of gmin or
+source stepping, and the operating point has no other method to fall back
+on. The start testbench itself converged in direct Newton at typical and
+through dynamic gmin stepping at slow_cold and fast_hot, in 6 to 31 CPU-s.
+
+A scratch copy with one extra inverter on the detector's output (a p- and an
+n-device driven by `hold_b`, output unconnected) converged the same way at the
+three corners, and its function bench at slow_cold read -0.4442 C, 58.74 uA
+and a 1.1 MHz ripple shift of -0.0187 C, as the netlist without the inverter
+did (`signoff sim`, schematic with the extracted core and resistors, largest
+step 100 ns).
+
+With the start alone, before the step of the design note on ripple and the
+time step, the benches read as before at slow_cold (`signoff sim` of this
+revision against the sign-off run of the revision before, same settings).
+
+| Figure at slow_cold | Before | With the start |
+|---|---|---|
+| function reading error (C) | -0.4442 | -0.4442 |
+| ripple_1100k shift (C) | -0.01864 | -0.01863 |
+| core_absent current (uA) | 58.903 | 58.903 |
+| core_absent reading error (C) | -0.4448 | -0.4444 |
+| core_sag current (uA) | 63.944 | 63.95 |
+
+BEFORE_AFTER_PLACEHOLDER

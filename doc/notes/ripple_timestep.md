@@ -57,23 +57,42 @@ Looser tolerances stopped even without ripple: reltol = 3e-4 at 91 us and
 1e-3 at 22 us, both with a 50 ns step (extracted core, typical, one run
 each).
 
+A second mode of the same stop appeared once the step was 50 ns: the
+start-up testbench at slow_cold stopped at 26.4 us, during the supply ramp
+(vdd near 0.79 V) while the trigger's latch was resolving. Run to 35 us with
+the ramp's end moved from 98 to 105 us in eight steps (one run each):
+
+| Setting | Stopped |
+|---|---|
+| step 100 ns, rshunt 1e12 | 1 of 8 |
+| step 50 ns, rshunt 1e12 | 4 of 8 |
+| step 50 ns, no rshunt | 2 of 8 |
+| step 50 ns, rshunt 1e15 | 0 of 8 |
+| step 50 ns, rshunt 1e12, self-heating off in every npn13G2 | 1 of 8 |
+
+The ripple mode at 50 ns and rshunt = 1e15 stopped none of eight frequencies
+from 0.7 to 1.4 MHz at typical to 70 us, while at 100 ns and rshunt = 1e15 it
+stopped three of them.
+
+Why a NaN is never left behind was read in ngspice's source (`dctran.c`,
+`osdiload.c`): a rejected step is retried from the last iterate in the
+solution vector, and the kit's OSDI models (PSP and rppd) evaluate that
+vector directly, while ngspice's own devices predict their junction voltages
+from their states. What produces the first NaN was not found.
+
 ## 3 Fix
 
-The stops depend on the step and the tolerance, not on the ripple's
-frequency. At reltol = 2e-4 and a 50 ns step, which passed all seven runs to
-70 us, the ripple sweep of section 4 stopped 4 of its 16 runs (10, 21 and
-97 kHz at typical, 45 kHz at slow_cold), and reltol = 3e-4 stopped a clean
-run. Every whole-sensor transient (function, start-up, core_absent, core_sag
-and core_droop testbenches) therefore keeps the sign-off's reltol = 1e-4 and
-takes a largest step of 50 ns instead of 100 ns, and no run has a tolerance of
-its own. A clean run at typical read 26.96382 C at this setting against
-26.96407 C at 100 ns, and took 237 against 217 CPU-s (one run each). No
-cheaper setting was found: every looser tolerance stopped some run.
+Every whole-sensor transient (function, start-up, core_absent, core_sag and
+core_droop testbenches) takes a largest step of 50 ns instead of 100 ns, and
+every bench of the sensor's configuration takes rshunt = 1e15 instead of
+1e12, with the sign-off's reltol = 1e-4 unchanged. No run has a tolerance of
+its own. The shunt was 1e12 for the operating point at -40 C (design note on
+the operating point at -40 C), which now starts from nodesets; at 1e15 it
+still puts 1 fA/V on every node, above the leakage at -40 C. Looser
+tolerances were not cheaper: reltol = 2e-4 stopped 4 of the 16 runs of the
+ripple sweep (at a 50 ns step and rshunt 1e12), and 3e-4 and 1e-3 stopped
+clean runs.
 
 ## 4 Results
 
-`make ripple_sweep` ran 50 mV on vdd at eight frequencies from 10 kHz to
-2 MHz at typical and at slow_cold, each against the clean run at the same
-setting, and every run finished (schematic with the extracted core and
-resistors, 101 CPU-minutes and 15 minutes on this machine). The datasheet
-gives the shifts and spreads.
+RESULTS_PLACEHOLDER
