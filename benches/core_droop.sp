@@ -50,13 +50,14 @@ xcount   dcm_out rst_n count 0  period_count level={vdd_core}
 .control
 set num_threads=1
 
-* Whole period k starts near (k + 0.1) predicted periods. The run stops at the
-* fifteenth rising edge, so whole periods 3 to 14 give five valid averages.
+* The run starts with a partial discharge, so whole period k starts near
+* (k - 0.13) predicted periods. The run stops at the fifteenth rising edge, so
+* whole periods 3 to 14 give five valid averages.
 let warm = $temp - 27
 let shape = 1 + 0.55m*(abs(warm) - warm) + 0.2m*(abs(warm) + warm)
 let period = 14.45u*(supply - 1.3)*rc_corner^0.78*shape
-let first_time = 5.2*period
-let second_time = 9.85*period
+let first_time = 4.95*period
+let second_time = 9.6*period
 alterparam first_droop = $&first_time
 alterparam second_droop = $&second_time
 reset

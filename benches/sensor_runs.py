@@ -290,7 +290,7 @@ def supply():
 # trig and trig_b overlap at a crossing.
 DISTURBANCES = {
     "ripple_1100k": ({"ripple_v": "50m", "ripple_hz": "1.1meg"}, ("slow_cold",)),
-    "ripple_97k":   ({"ripple_v": "50m", "ripple_hz": "97k"}, ("typical",)),
+    "ripple_97k":   ({"ripple_v": "50m", "ripple_hz": "97k"}, ("slow_cold",)),
     "ct_doubled":   ({"ct_width": "163.2u"}, ("fast_hot",)),
 }
 

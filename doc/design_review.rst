@@ -509,13 +509,22 @@ named, on the schematic with the extracted core and resistors.
        voltages become its nodesets; the whole-sensor operating point then
        runs direct Newton alone (design note on the whole-sensor operating
        point).
-     - R33_STATUS
+     - The function bench's run logs of the sign-off run at typical,
+       slow_cold and fast_hot hold no note of gmin or source stepping, and
+       ``optran 1 0 0`` leaves direct Newton as its only method. A scratch
+       copy with one extra inverter on the detector's output converged the
+       same way at the three corners (design note on the whole-sensor
+       operating point): covered.
    * - R34
      - Under a 50 mV ripple on vdd the transient stopped with 'timestep too
        small' in an npn13G2 of the core at some frequencies, and the
        1.1 MHz row ran at a tolerance of its own.
      - blocks
-     - R34_FIX
+     - Every whole-sensor transient takes a largest step of 50 ns in place
+       of 100 ns, and every bench of the sensor solves with KLU in place of
+       the sparse solver, at the sign-off's reltol = 1e-4. The 1.1 MHz row
+       has no tolerance of its own (design note on ripple and the time
+       step). Looser tolerances stopped runs, so none is cheaper.
      - R34_STATUS
    * - R35
      - The re-assert level of the detector lies about 13 +- 5.5 mV above the

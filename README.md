@@ -188,8 +188,8 @@ temperature coefficient of 170 ppm/K.
 ### 4.2 Crossings
 
 The shortest benches of the blocks were run once outside CI (`make -j3
-crossings`, previous revision, before the trigger's lower threshold moved to
-the P units' gate line and not rerun since) at the crossings of the
+crossings` on a revision between ad854bc and e615704, before 67955c1 moved the
+trigger's lower threshold to the P units' gate line, and not rerun since) at the crossings of the
 specification's ranges: fast and hot at
 the lowest supply (ff, bcs, 3.0 V, 125 C), slow transistors and weak bipolars
 against low passives (ss, hbt wcs, res and cap bcs), and fast transistors and
@@ -324,8 +324,7 @@ fail a row of the model, and the fault on Q3's bias moves the model instead.
 The sensor is simulated at the typical corner, with the sequencer in the loop,
 by the following command. It prints the eight per-period readings
 (`reading_c_1` to `reading_c_8`), their average (`reading_c`) and their spread
-(`spread_c`), and the shift of the reading under a 50 mV ripple at 97 kHz on
-vdd, which the function bench runs at typical.
+(`spread_c`). The disturbances run at slow_cold and fast_hot.
 
     make typical
 
@@ -431,12 +430,12 @@ averages whole periods 3 to 10 after the release, as the user must. An
 estimate of the period, fitted to the first cut at the three sign-off
 corners, only sets a time limit of 15 periods. Every whole-sensor transient
 runs with a largest step of 50 ns at the sign-off's reltol = 1e-4, and every
-bench of the sensor puts 1 fA/V from each node to ground (rshunt = 1e15). With
-these a 50 mV ripple on vdd from 10 kHz to 2 MHz runs to the end at typical
-and slow_cold (`make ripple_sweep`), while a 100 ns step stopped runs between
-0.8 and 1.2 MHz, a 1 pA/V shunt stopped the start-up run at slow_cold, and
-looser tolerances stopped some runs even without ripple (design note on
-ripple and the time step).
+bench of the sensor solves its matrix with KLU in place of ngspice's default
+sparse solver. With these a 50 mV ripple on vdd from 10 kHz to 2 MHz runs to
+the end at typical and slow_cold (`make ripple_sweep`), while a 100 ns step
+stopped runs between 0.8 and 1.2 MHz, the sparse solver stopped the start-up
+run at slow_cold during the supply ramp, and looser tolerances stopped some
+runs even without ripple (design note on ripple and the time step).
 
 CI runs on a machine that may have only two cores and must finish within
 120 minutes, so the whole `.ci/run` is held to 180 CPU-minutes. Each case of

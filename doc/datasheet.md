@@ -243,14 +243,14 @@ the shift of the eight-period reading against the clean run, with the
 per-period spread of the disturbed run in parentheses, for a 50 mV sine on
 `vdd` and for C_T doubled, which halves every charge-domain error such as the
 charge that both phase switches pass while trig and trig_b overlap (one run
-at each corner, schematic with the extracted core and resistors, the same
-runs as `make disturbances`). The function bench of the sign-off runs each
+at each corner by `make disturbances` of revision 4b14d0d, schematic with the
+extracted core and resistors). The function bench of the sign-off runs each
 case at the corner where its shift was largest.
 
 | Case | typical (C) | slow_cold (C) | fast_hot (C) | Row, limit |
 |---|---|---|---|---|
-| ripple at 1.1 MHz | +0.008 (0.049) | +0.029 (0.058) | +0.001 (0.015) | `ripple_1100k` at slow_cold, +-0.1 |
-| ripple at 97 kHz | -0.004 (0.052) | -0.002 (0.074) | -0.002 (0.079) | `ripple_97k` at typical, +-0.1 |
+| ripple at 1.1 MHz | +0.005 (0.043) | -0.018 (0.017) | +0.002 (0.025) | `ripple_1100k` at slow_cold, +-0.1 |
+| ripple at 97 kHz | +0.002 (0.048) | -0.018 (0.037) | -0.002 (0.084) | `ripple_97k` at slow_cold, +-0.1 |
 | C_T doubled | -0.019 (0.007) | -0.015 (0.004) | -0.032 (0.008) | `ct_doubling` at fast_hot, +-0.05 |
 
 Before the lower detector took its current from the gate line, the 97 kHz
@@ -260,20 +260,20 @@ ripple moved the reading at typical by +0.142 C with a per-period spread of
 A 50 mV sine on `vdd` at eight frequencies spread evenly on a log scale from
 10 kHz to 2 MHz moved the reading as the following table gives, against the
 clean run at the same setting, with the per-period spread of the disturbed
-run in parentheses (`make ripple_sweep`, one run each, schematic with the
-extracted core and resistors). The clean runs read 26.964 C at typical and
--40.444 C at slow_cold, with spreads of 0.013 and 0.007 C.
+run in parentheses (`make ripple_sweep` of revision 4b14d0d, one run each,
+schematic with the extracted core and resistors). The clean runs read 26.952 C at typical and
+-40.459 C at slow_cold, with spreads of 0.014 and 0.007 C.
 
 | Ripple frequency | typical (C) | slow_cold (C) |
 |---|---|---|
-| 10 kHz | +0.003 (0.070) | +0.005 (0.071) |
-| 21 kHz | -0.001 (0.090) | +0.002 (0.085) |
+| 10 kHz | +0.003 (0.069) | +0.005 (0.072) |
+| 21 kHz | -0.001 (0.091) | +0.001 (0.086) |
 | 45 kHz | +0.003 (0.088) | +0.000 (0.124) |
-| 97 kHz | +0.003 (0.047) | -0.019 (0.037) |
-| 206 kHz | +0.017 (0.027) | +0.047 (0.056) |
-| 440 kHz | -0.011 (0.029) | -0.016 (0.009) |
-| 938 kHz | +0.016 (0.049) | +0.021 (0.088) |
-| 2 MHz | +0.035 (0.084) | +0.035 (0.088) |
+| 97 kHz | +0.002 (0.047) | -0.019 (0.036) |
+| 206 kHz | +0.017 (0.027) | +0.047 (0.060) |
+| 440 kHz | -0.012 (0.029) | -0.016 (0.009) |
+| 938 kHz | +0.016 (0.049) | +0.022 (0.086) |
+| 2 MHz | +0.035 (0.084) | +0.033 (0.069) |
 
 ## 11 Stability
 
@@ -310,8 +310,9 @@ The following items are open in the sign-off run and are listed in
 
 - At the crossing of fast transistors and strong bipolars against high
   passives (ff, hbt bcs, res and cap wcs) the reading after trim was +1.91 C
-  at 125 C, outside the +-1.5 C window (`make crossings` of the previous
-  revision, before the trigger's lower threshold changed). An R_BE trim cannot
+  at 125 C, outside the +-1.5 C window (`make crossings` on a revision
+  between ad854bc and e615704, before the trigger's lower threshold changed in
+  67955c1). An R_BE trim cannot
   remove the PTAT shift of VBE3 that the bipolar and resistor corners set, and
   a trim that also switches Q3's bias has not been tried.
 - The vdd_core detector sets state 0 and trim code 0 at once on every

@@ -25,9 +25,7 @@ dynamic gmin stepping.
 
 ## Later change
 
-The whole-sensor testbenches now start from nodesets (design note on the
-whole-sensor operating point), and the shunt of 1e12 made the start-up run
-at slow_cold stop during the supply ramp (design note on ripple and the time
-step). The sensor's configuration therefore takes `rshunt=1e15`, 1 fA/V from
-each node, which is still above the leakage at -40 C. The drawn blocks'
-configurations keep 1e12.
+A shunt of 1e15 was tried against a stop of the start-up run at slow_cold
+during the supply ramp. It stopped the operating point of the core-rail ramp
+testbench at slow_cold and slowed the start-up run by more than five times,
+so every bench keeps 1e12 (design note on ripple and the time step).

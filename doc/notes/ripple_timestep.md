@@ -59,39 +59,48 @@ each).
 
 A second mode of the same stop appeared once the step was 50 ns: the
 start-up testbench at slow_cold stopped at 26.4 us, during the supply ramp
-(vdd near 0.79 V) while the trigger's latch was resolving. Run to 35 us with
-the ramp's end moved from 98 to 105 us in eight steps (one run each):
+(vdd near 0.79 V) while the trigger's latch was resolving. It was run to 35 us
+with the ramp's end moved from 98 to 105 us in eight steps (one run each,
+step 50 ns unless given).
 
 | Setting | Stopped |
 |---|---|
 | step 100 ns, rshunt 1e12 | 1 of 8 |
-| step 50 ns, rshunt 1e12 | 4 of 8 |
-| step 50 ns, no rshunt | 2 of 8 |
-| step 50 ns, rshunt 1e15 | 0 of 8 |
-| step 50 ns, rshunt 1e12, self-heating off in every npn13G2 | 1 of 8 |
+| rshunt 1e12 | 4 of 8 |
+| rshunt 1e12, self-heating off in every npn13G2 | 1 of 8 |
+| rshunt 1e12, maxord = 2 | 4 of 8 |
+| no rshunt | 2 of 8 |
+| rshunt 1e13 | 3 of 8 |
+| rshunt 1e15 | 3 of 8 |
+| rshunt 1e12, KLU solver | 0 of 8 |
 
-The ripple mode at 50 ns and rshunt = 1e15 stopped none of eight frequencies
-from 0.7 to 1.4 MHz at typical to 70 us, while at 100 ns and rshunt = 1e15 it
-stopped three of them.
+The whole start-up run at slow_cold (one run each) stopped at 26.4 us with
+rshunt 1e12 and the sparse solver, and finished in 352 s of analysis time
+with KLU, against 297 s with KLU at a 100 ns step. With rshunt 1e15 it had
+not finished after 50 minutes, and the core-rail ramp testbench's operating
+point failed at slow_cold. KLU does not help the ripple mode: at a 100 ns
+step the function testbench with KLU stopped at all five frequencies from
+0.8 to 1.2 MHz at typical (extracted core), at 800 kHz at the same instant
+as with the sparse solver. At a 50 ns step with KLU it finished at all eight frequencies from 0.7
+to 1.4 MHz in steps of 0.1 MHz (typical, extracted core, one run each).
 
 Why a NaN is never left behind was read in ngspice's source (`dctran.c`,
 `osdiload.c`): a rejected step is retried from the last iterate in the
 solution vector, and the kit's OSDI models (PSP and rppd) evaluate that
 vector directly, while ngspice's own devices predict their junction voltages
-from their states. What produces the first NaN was not found.
+from their states. What produces the first NaN was not found. That KLU clears
+the supply-ramp mode suggests a nearly singular matrix there, which the
+sparse solver's pivoting turns into a NaN.
 
 ## 3 Fix
 
 Every whole-sensor transient (function, start-up, core_absent, core_sag and
 core_droop testbenches) takes a largest step of 50 ns instead of 100 ns, and
-every bench of the sensor's configuration takes rshunt = 1e15 instead of
-1e12, with the sign-off's reltol = 1e-4 unchanged. No run has a tolerance of
-its own. The shunt was 1e12 for the operating point at -40 C (design note on
-the operating point at -40 C), which now starts from nodesets; at 1e15 it
-still puts 1 fA/V on every node, above the leakage at -40 C. Looser
-tolerances were not cheaper: reltol = 2e-4 stopped 4 of the 16 runs of the
-ripple sweep (at a 50 ns step and rshunt 1e12), and 3e-4 and 1e-3 stopped
-clean runs.
+every bench of the sensor's configuration solves its matrix with KLU, at the
+sign-off's reltol = 1e-4 and rshunt = 1e12. No run has a tolerance of its
+own. Looser tolerances were not cheaper: reltol = 2e-4 stopped 4 of the 16
+runs of the ripple sweep (at a 50 ns step and the sparse solver), and 3e-4
+and 1e-3 stopped clean runs.
 
 ## 4 Results
 
