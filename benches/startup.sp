@@ -10,6 +10,10 @@ start-up of the whole sensor from the supply ramps, reset released late
 .include $ROOT/benches/stimulus.inc
 .include $ROOT/benches/period_count.inc
 
+* The sparse solver stopped this run at slow_cold during the supply ramp, and
+* KLU did not (design note on ripple and the time step).
+.option klu
+
 * ------------------------------------------------------------------------------
 *  Supplies
 * ------------------------------------------------------------------------------

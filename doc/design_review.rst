@@ -521,11 +521,15 @@ named, on the schematic with the extracted core and resistors.
        1.1 MHz row ran at a tolerance of its own.
      - blocks
      - Every whole-sensor transient takes a largest step of 50 ns in place
-       of 100 ns, and every bench of the sensor solves with KLU in place of
-       the sparse solver, at the sign-off's reltol = 1e-4. The 1.1 MHz row
-       has no tolerance of its own (design note on ripple and the time
+       of 100 ns at the sign-off's reltol = 1e-4, and the start-up
+       testbench solves with KLU in place of the sparse solver. The 1.1 MHz
+       row has no tolerance of its own (design note on ripple and the time
        step). Looser tolerances stopped runs, so none is cheaper.
-     - R34_STATUS
+     - ``make ripple_sweep`` of revision ae63ad1 finished all eighteen runs
+       (eight frequencies from 10 kHz to 2 MHz and the clean run, at
+       typical and slow_cold), largest shift +0.047 C; the clean readings
+       of ``make disturbances`` lie within 0.0003 C of b8e4fdc's at the
+       three corners (design note on ripple and the time step): covered.
    * - R35
      - The re-assert level of the detector lies about 13 +- 5.5 mV above the
        highest of 24 shifter flip levels at ff, 3.0 V, -40 C, and the release

@@ -429,13 +429,16 @@ at the ninth rising edge. The start-up bench releases reset itself and
 averages whole periods 3 to 10 after the release, as the user must. An
 estimate of the period, fitted to the first cut at the three sign-off
 corners, only sets a time limit of 15 periods. Every whole-sensor transient
-runs with a largest step of 50 ns at the sign-off's reltol = 1e-4, and every
-bench of the sensor solves its matrix with KLU in place of ngspice's default
+runs with a largest step of 50 ns at the sign-off's reltol = 1e-4, and the
+start-up testbench solves its matrix with KLU in place of ngspice's default
 sparse solver. With these a 50 mV ripple on vdd from 10 kHz to 2 MHz runs to
 the end at typical and slow_cold (`make ripple_sweep`), while a 100 ns step
 stopped runs between 0.8 and 1.2 MHz, the sparse solver stopped the start-up
 run at slow_cold during the supply ramp, and looser tolerances stopped some
-runs even without ripple (design note on ripple and the time step).
+runs even without ripple (design note on ripple and the time step). KLU
+serves no other bench, because ngspice's noise analysis refuses it and the
+operating points of the loop testbench and of some start testbenches failed
+with it.
 
 CI runs on a machine that may have only two cores and must finish within
 120 minutes, so the whole `.ci/run` is held to 180 CPU-minutes. Each case of

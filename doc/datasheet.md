@@ -243,15 +243,15 @@ the shift of the eight-period reading against the clean run, with the
 per-period spread of the disturbed run in parentheses, for a 50 mV sine on
 `vdd` and for C_T doubled, which halves every charge-domain error such as the
 charge that both phase switches pass while trig and trig_b overlap (one run
-at each corner by `make disturbances` of revision 4b14d0d, schematic with the
+at each corner by `make disturbances` of revision ae63ad1, schematic with the
 extracted core and resistors). The function bench of the sign-off runs each
 case at the corner where its shift was largest.
 
 | Case | typical (C) | slow_cold (C) | fast_hot (C) | Row, limit |
 |---|---|---|---|---|
-| ripple at 1.1 MHz | +0.005 (0.043) | -0.018 (0.017) | +0.002 (0.025) | `ripple_1100k` at slow_cold, +-0.1 |
+| ripple at 1.1 MHz | +0.005 (0.044) | -0.019 (0.015) | +0.002 (0.025) | `ripple_1100k` at slow_cold, +-0.1 |
 | ripple at 97 kHz | +0.002 (0.048) | -0.018 (0.037) | -0.002 (0.084) | `ripple_97k` at slow_cold, +-0.1 |
-| C_T doubled | -0.019 (0.007) | -0.015 (0.004) | -0.032 (0.008) | `ct_doubling` at fast_hot, +-0.05 |
+| C_T doubled | -0.019 (0.007) | -0.014 (0.003) | -0.032 (0.008) | `ct_doubling` at fast_hot, +-0.05 |
 
 Before the lower detector took its current from the gate line, the 97 kHz
 ripple moved the reading at typical by +0.142 C with a per-period spread of
@@ -260,20 +260,21 @@ ripple moved the reading at typical by +0.142 C with a per-period spread of
 A 50 mV sine on `vdd` at eight frequencies spread evenly on a log scale from
 10 kHz to 2 MHz moved the reading as the following table gives, against the
 clean run at the same setting, with the per-period spread of the disturbed
-run in parentheses (`make ripple_sweep` of revision 4b14d0d, one run each,
-schematic with the extracted core and resistors). The clean runs read 26.952 C at typical and
--40.459 C at slow_cold, with spreads of 0.014 and 0.007 C.
+run in parentheses (`make ripple_sweep` of revision ae63ad1, one run each,
+schematic with the extracted core and resistors). The clean runs read
+26.964 C at typical and -40.444 C at slow_cold, with spreads of 0.013 and
+0.006 C.
 
 | Ripple frequency | typical (C) | slow_cold (C) |
 |---|---|---|
-| 10 kHz | +0.003 (0.069) | +0.005 (0.072) |
-| 21 kHz | -0.001 (0.091) | +0.001 (0.086) |
+| 10 kHz | +0.003 (0.070) | +0.005 (0.071) |
+| 21 kHz | -0.001 (0.090) | +0.001 (0.085) |
 | 45 kHz | +0.003 (0.088) | +0.000 (0.124) |
-| 97 kHz | +0.002 (0.047) | -0.019 (0.036) |
-| 206 kHz | +0.017 (0.027) | +0.047 (0.060) |
-| 440 kHz | -0.012 (0.029) | -0.016 (0.009) |
-| 938 kHz | +0.016 (0.049) | +0.022 (0.086) |
-| 2 MHz | +0.035 (0.084) | +0.033 (0.069) |
+| 97 kHz | +0.002 (0.047) | -0.019 (0.037) |
+| 206 kHz | +0.017 (0.027) | +0.047 (0.055) |
+| 440 kHz | -0.011 (0.029) | -0.016 (0.009) |
+| 938 kHz | +0.016 (0.049) | +0.021 (0.087) |
+| 2 MHz | +0.035 (0.084) | +0.035 (0.088) |
 
 ## 11 Stability
 

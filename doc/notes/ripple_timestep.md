@@ -95,13 +95,29 @@ sparse solver's pivoting turns into a NaN.
 ## 3 Fix
 
 Every whole-sensor transient (function, start-up, core_absent, core_sag and
-core_droop testbenches) takes a largest step of 50 ns instead of 100 ns, and
-every bench of the sensor's configuration solves its matrix with KLU, at the
-sign-off's reltol = 1e-4 and rshunt = 1e12. No run has a tolerance of its
-own. Looser tolerances were not cheaper: reltol = 2e-4 stopped 4 of the 16
+core_droop testbenches) takes a largest step of 50 ns instead of 100 ns, at
+the sign-off's reltol = 1e-4 and rshunt = 1e12, and the start-up testbench
+solves its matrix with KLU. No run has a tolerance of its own. KLU was first
+set for every bench of the sensor, and a sign-off run of ae63ad1 showed why
+it cannot serve them all: ngspice's noise analysis refuses it (model bench),
+and the operating points of the loop testbench at typical and of the start
+testbench at two runs (reading at -40 C, typical; supply at 3.0 V, fast_hot)
+failed with it. Looser tolerances were not cheaper: reltol = 2e-4 stopped 4 of the 16
 runs of the ripple sweep (at a 50 ns step and the sparse solver), and 3e-4
 and 1e-3 stopped clean runs.
 
 ## 4 Results
 
-RESULTS_PLACEHOLDER
+With the fix, `make ripple_sweep` of revision ae63ad1 finished all eighteen
+runs: the clean run and 50 mV at eight frequencies from 10 kHz to 2 MHz, at
+typical and at slow_cold. The largest shift was +0.047 C (206 kHz,
+slow_cold) and the widest per-period spread 0.124 C (45 kHz, slow_cold); the
+datasheet gives every figure. The function testbench's clean readings of
+`make disturbances` on the same revision agree with the sign-off run of
+b8e4fdc (largest step 100 ns, sparse solver) as follows.
+
+| Corner | b8e4fdc (C) | ae63ad1 (C) |
+|---|---|---|
+| typical | -0.0359 | -0.0362 |
+| slow_cold | -0.4442 | -0.4443 |
+| fast_hot | +1.6449 | +1.6446 |
