@@ -627,6 +627,9 @@ named, on the schematic with the extracted core and resistors.
    * - R47
      - The work as first cut did not fit the CI budget of 180 CPU-minutes.
      - blocks
-     - The work is split into three steps, each with its CPU allotment; this
-       one's start testbench and the step of R34 add R47_COST.
-     - Clean-clone CPU time recorded in the README: R47_STATUS.
+     - The work is split into three steps, each with its CPU allotment. The
+       start testbenches and the 50 ns step of R34 left the sign-off at
+       169.5 CPU-minutes (``make signoff`` of cad5172), so this step frees
+       none for the later ones.
+     - The CPU times are recorded in the README, section 7. Open: the aim
+       of 120 CPU-minutes is not met.

@@ -86,4 +86,9 @@ revision against the sign-off run of the revision before, same settings).
 | core_absent reading error (C) | -0.4448 | -0.4444 |
 | core_sag current (uA) | 63.944 | 63.95 |
 
-BEFORE_AFTER_PLACEHOLDER
+The sign-off run of cad5172, with the start, the 50 ns step and KLU in the
+start-up testbench, against that of b8e4fdc: every figure of the
+specification's and the project's rows moved by less than 0.0015 of its unit
+(C, uA, dB, us), and the trim codes stayed 32, 39 and 28. Only the start-up
+settling time moved more, by +0.025, +0.002 and +0.044 us at typical,
+slow_cold and fast_hot.
