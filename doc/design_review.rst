@@ -629,7 +629,8 @@ named, on the schematic with the extracted core and resistors.
      - blocks
      - The work is split into three steps, each with its CPU allotment. The
        start testbenches and the 50 ns step of R34 left the sign-off at
-       169.5 CPU-minutes (``make signoff`` of cad5172), so this step frees
-       none for the later ones.
+       169.5 CPU-minutes (``make signoff`` of cad5172) and the clean-clone
+       ``.ci/run`` of 387a419 at 170.7 CPU-minutes and 1622 s on 8 cores,
+       so this step frees none for the later ones.
      - The CPU times are recorded in the README, section 7. Open: the aim
        of 120 CPU-minutes is not met.

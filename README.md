@@ -464,6 +464,7 @@ in the following table.
 |---|---|---|---|---|
 | b8e4fdc | `.ci/run` on a clean clone, empty HOME | 8 | 1534 | 167.5 |
 | cad5172 | `make signoff` alone, partly beside other runs | 8 | 1684 | 169.5 |
+| 387a419 | `.ci/run` on a clean clone, empty HOME, bare PATH | 8 | 1622 | 170.7 |
 
-The second run holds the start testbenches and the 50 ns step, and its CPU
+The last two runs hold the start testbenches and the 50 ns step. Their CPU
 time is within 180 CPU-minutes but above the aim of 120.
