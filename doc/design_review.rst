@@ -525,7 +525,7 @@ named, on the schematic with the extracted core and resistors.
        testbench solves with KLU in place of the sparse solver. The 1.1 MHz
        row has no tolerance of its own (design note on ripple and the time
        step). Looser tolerances stopped runs, so none is cheaper.
-     - ``make ripple_sweep`` of revision ae63ad1 finished all eighteen runs
+     - ``make ripple_sweep`` of revision 59d99c9 finished all eighteen runs
        (eight frequencies from 10 kHz to 2 MHz and the clean run, at
        typical and slow_cold), largest shift +0.047 C; the clean readings
        of ``make disturbances`` lie within 0.0003 C of b8e4fdc's at the

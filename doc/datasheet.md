@@ -277,9 +277,8 @@ ripple moved the reading at typical by +0.142 C with a per-period spread of
 A 50 mV sine on `vdd` at eight frequencies spread evenly on a log scale from
 10 kHz to 2 MHz moved the reading as the following table gives, against the
 clean run at the same setting, with the per-period spread of the disturbed
-run in parentheses (`make ripple_sweep` of revision ae63ad1, one run each,
-schematic with the extracted core and resistors, KLU in every run, not
-rerun with the sparse solver of the sign-off). The clean runs read
+run in parentheses (`make ripple_sweep` of revision 59d99c9, one run each,
+schematic with the extracted core and resistors). The clean runs read
 26.964 C at typical and -40.444 C at slow_cold, with spreads of 0.013 and
 0.006 C.
 
@@ -289,7 +288,7 @@ rerun with the sparse solver of the sign-off). The clean runs read
 | 21 kHz | -0.001 (0.090) | +0.001 (0.085) |
 | 45 kHz | +0.003 (0.088) | +0.000 (0.124) |
 | 97 kHz | +0.002 (0.047) | -0.019 (0.037) |
-| 206 kHz | +0.017 (0.027) | +0.047 (0.055) |
+| 206 kHz | +0.017 (0.027) | +0.047 (0.056) |
 | 440 kHz | -0.011 (0.029) | -0.016 (0.009) |
 | 938 kHz | +0.016 (0.049) | +0.021 (0.087) |
 | 2 MHz | +0.035 (0.084) | +0.035 (0.088) |

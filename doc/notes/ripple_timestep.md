@@ -108,8 +108,8 @@ and 1e-3 stopped clean runs.
 
 ## 4 Results
 
-With the fix, `make ripple_sweep` of revision ae63ad1 finished all eighteen
-runs: the clean run and 50 mV at eight frequencies from 10 kHz to 2 MHz, at
+With the fix, `make ripple_sweep` of revision 59d99c9 finished all eighteen
+runs, as it had on ae63ad1 with KLU in every run: the clean run and 50 mV at eight frequencies from 10 kHz to 2 MHz, at
 typical and at slow_cold. The largest shift was +0.047 C (206 kHz,
 slow_cold) and the widest per-period spread 0.124 C (45 kHz, slow_cold); the
 datasheet gives every figure. The function testbench's clean readings of
