@@ -509,7 +509,7 @@ named, on the schematic with the extracted core and resistors.
        voltages become its nodesets; the whole-sensor operating point then
        runs direct Newton alone (design note on the whole-sensor operating
        point).
-     - The function bench's run logs of the sign-off run at typical,
+     - The function bench's run logs of the sign-off run of cad5172 at typical,
        slow_cold and fast_hot hold no note of gmin or source stepping, and
        ``optran 1 0 0`` leaves direct Newton as its only method. A scratch
        copy with one extra inverter on the detector's output converged the

@@ -87,7 +87,8 @@ discarded.
 ## 4 Results
 
 The figures below come from the sign-off run `signoff run
-signoff/piazza_therm.toml` of this revision (schematic, with `bjt_core` and
+signoff/piazza_therm.toml` of revision cad5172, whose figures the clean-clone
+`.ci/run` of 387a419 repeated exactly (schematic, with `bjt_core` and
 `resistors` simulated from their extracted layouts), at the corners typical
 (tt, 3.3 V, 27 C), slow_cold (ss with res, cap and hbt wcs, 3.0 V, -40 C) and
 fast_hot (ff with res, cap and hbt bcs, 3.6 V, 125 C). The following table

@@ -68,7 +68,8 @@ corners as given.
 ## 4 Electrical characteristics
 
 The table below is written by `doc/results.py` from the `spec/values.csv` of
-the sign-off run (`signoff run signoff/piazza_therm.toml`) named in it. Every
+the sign-off run (`signoff run signoff/piazza_therm.toml`) of revision
+cad5172, whose figures the clean-clone `.ci/run` of 387a419 repeated exactly. Every
 transistor figure comes from the schematic with `bjt_core` and `resistors`
 simulated from their extracted layouts. Figures of the model are marked as
 such, and the resolution is an estimate from `.noise`.
@@ -186,14 +187,20 @@ invalid and must be discarded.
 
 Two droops of `vdd_core` from 1.08 V for 2 us at slow_cold show the size
 (`make core_droop` on a revision between 08891d9 and 9383bc3, schematic with
-the extracted core and resistors, one run a depth, not rerun since the droop
-times were moved to the start of b8e4fdc). A droop to 0.98 V did not assert the detector and moved no period.
-A droop to 0.96 V asserted it, which forced state 0 and trim code 0 for
-1.5 us in the charge phase, and the period that held it read 0.54 C low on the
-sensor without mismatch, so every average holding it moved by -0.07 C. The
-droop's state sequence applied to the per-state readings of the widest of the
-30 mismatch samples (per-period spread 47.4 C) moved those averages by a
-further -0.015 C.
+the extracted core and resistors, one run a depth). A droop to 0.98 V did not
+assert the detector and moved no period. A droop to 0.96 V asserted it, which
+forced state 0 and trim code 0 for 1.5 us in the charge phase, and the period
+that held it read 0.54 C low on the sensor without mismatch, so every average
+holding it moved by -0.07 C. The droop's state sequence applied to the per-
+state readings of the widest of the 30 mismatch samples (per-period spread
+47.4 C) moved those averages by a further -0.015 C. The start of b8e4fdc moved
+the droops to other phases. A rerun of c45d7a3, with the droops placed again
+early in the charge of whole period 5 and late in the discharge of whole
+period 9, gave the same picture at 0.98 V (no period moved). At 0.96 V it
+forced state 0 for 1.48 us in both periods, but its evaluation
+(`benches/core_droop_eval.py`) refused every window, because the forcing left
+the rising copy with no line high for about 10 ns in period 9, and the
+evaluation has no reading for that state.
 
 ## 8 Accuracy, mismatch and the model
 
